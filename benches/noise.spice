@@ -1,0 +1,68 @@
+input-referred noise from .noise in reset and in amplify
+
+.include ../cells/core.spice
+.include ../cells/tgate.spice
+.include ../cells/column.spice
+
+* SUPPLIES AND REFERENCES
+Vdd vdd 0 {vdd}
+Vcm vcm_source 0 {vcm}
+Rcm vcm_source vcm 100
+Vrst rst_source 0 {vdd}
+Rrst rst_source rst 100
+Vrstb rstb_source 0 0
+Rrstb rstb_source rst_b 100
+
+* PIXEL AS ITS OUTPUT IMPEDANCE
+* the bench pixel's own noise is not the column's, so the column line is driven
+* through a noiseless resistor near the follower's 1/gm, with its wire load
+Vline line_source 0 0.72 ac 1
+Rline line_source pix 5k noisy=0
+Cline pix 0 1.5p
+
+* COLUMN AS CORE AND NETWORK, ADC LOAD
+Xcore vdd 0 inp inn out rst rst_b core
+Xnetwork vdd 0 pix vcm inp inn out rst rst_b network
+Xadc out 0 cap_cmim w=25.7u l=25.7u ; 1 pF ADC sampling capacitor
+
+* DC POINT IN AMPLIFY
+* inductors hold inn and inp where reset left them and open above a millihertz
+Lhold out inn 1T
+Lhold_inp vcm inp 1T
+
+* FIGURES THE SUM NEEDS
+* the read is 500 ns after rst falls; the ADC's 1 pF is taken 10% low, its cap corner
+.csparam supply = {vdd}
+.csparam read_delay_s = 500n
+.csparam adc_cap_f = 0.9p
+.csparam column_gain = 4
+Btemperature temperature 0 V=temper
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+echo read_delay_s = $&read_delay_s
+echo adc_cap_f = $&adc_cap_f
+echo column_gain = $&column_gain
+
+* RESET: SWITCH ON
+* each noise run leaves its spectrum in a plot of its own, noise1, noise3, noise5
+op
+let noise_temp_c = v(temperature)
+echo noise_temp_c = $&noise_temp_c
+noise v(inn,inp) vline dec 20 1 10g
+setplot noise1
+wrdata noise_reset.txt onoise_spectrum
+noise v(inp) vline dec 20 1 10g
+setplot noise3
+wrdata noise_reference.txt onoise_spectrum
+
+* AMPLIFY
+alter vrst dc = 0
+alter vrstb dc = $&supply
+noise v(out) vline dec 20 1 10g
+setplot noise5
+wrdata noise_amplify.txt onoise_spectrum
+.endc
+.end

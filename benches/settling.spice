@@ -1,0 +1,60 @@
+settling of a full-scale step, 0.15 V on the column line, 0.6 V at the output
+
+.include ../cells/core.spice
+.include ../cells/tgate.spice
+.include ../cells/column.spice
+.include pixel.spice
+
+.param step=0.15
+
+* SUPPLIES AND REFERENCES
+Vdd vdd 0 {vdd}
+Vpixel vdd_pixel 0 {vdd}
+Vcm vcm_source 0 {vcm}
+Rcm vcm_source vcm 100
+Ibn vdd_pixel vbn 15u
+
+* PHASES
+* rst falls at 1 us; the output is final 3 us later
+Vrst rst_source 0 PWL(0 {vdd} 1u {vdd} 1.002u 0)
+Rrst rst_source rst 100
+Vrstb rstb_source 0 PWL(0 0 1u 0 1.002u {vdd})
+Rrstb rstb_source rst_b 100
+Vfd fd_source 0 PWL(0 {fd_reset} 1.01u {fd_reset} 1.03u {fd_reset-step/sf_gain})
+
+* COLUMN, PIXEL AND ADC LOAD
+Xpixel vdd_pixel 0 fd_source pix vbn pixel
+Xcolumn vdd 0 pix vcm rst rst_b out column
+Xadc out 0 cap_cmim w=25.7u l=25.7u ; 1 pF ADC sampling capacitor
+
+.control
+set num_threads=1
+option reltol=1e-5 vntol=1u method=gear
+save v(out) v(xcolumn.xcore.xota.n1)
+
+* FULL RUN, 0.5 NS STEP
+tran 0.1n 4u 0 0.5n
+meas tran final find v(out) at=4u
+meas tran at_400 find v(out) at=1.4u
+meas tran at_500 find v(out) at=1.5u
+meas tran peak max v(out) from=1u to=4u
+meas tran n1_min_v min v(xcolumn.xcore.xota.n1) from=1u to=4u
+let error_400ns_mv = abs(at_400 - final) * 1e3
+let error_500ns_mv = abs(at_500 - final) * 1e3
+let overshoot_mv = (peak - final) * 1e3
+meas tran start find v(out) at=0.999u
+let output_step_v = final - start
+echo output_step_v = $&output_step_v
+echo error_400ns_mv = $&error_400ns_mv
+echo error_500ns_mv = $&error_500ns_mv
+echo overshoot_mv = $&overshoot_mv
+set coarse = $&error_500ns_mv
+
+* SAME RUN, STEP HALVED
+tran 0.1n 4u 0 0.25n
+meas tran final_fine find v(out) at=4u
+meas tran at_500_fine find v(out) at=1.5u
+let step_check_uv = abs(abs(at_500_fine - final_fine) * 1e3 - $coarse) * 1e3
+echo step_check_uv = $&step_check_uv
+.endc
+.end

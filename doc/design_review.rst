@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan. They worked concrete cases by hand and reported
+the faults below, each with its failing case. A second reading of the plan
+added R8 and R9. Every fix is in the circuit or the benches, and no limit
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Reset state (rst high) at slow: the OTA is a unity follower with Cs on
+       its output and S_rst in the loop, and the margin works out at 23 to 45
+       degrees. The loop bench looked only at amplify.
+     - High
+     - rst cuts the tail to a sixth, with the pair and mirror kept in weak
+       inversion. S_rst's NMOS is under 500 Ohm at slow. p3 is placed at
+       100 MHz or more.
+     - ``loop`` bench, state ``reset`` at every corner; phase_margin_deg is
+       the smallest margin over all states.
+   * - R2
+     - Full-scale step at slow: with M6 cut off, M7 charges C2 and Cc
+       together, n1 collapses and must recover. Settling took 450 to 485 ns.
+     - High
+     - fc raised to 15 MHz with M7 at 20 uA, slew budgeted as I7 / (C2 + Cc)
+       at slow, n1 recovery budgeted.
+     - ``settling`` bench prints error_400ns_mv, n1_min_v and overshoot_mv at
+       every corner.
+   * - R3
+     - A 10 um Rz put up to 0.9 pF of gate on n1, so p3 fell to 12 to 16 MHz
+       and the margin to about 50 degrees.
+     - High
+     - Rz and MT3 at L = 2 um, half of Rz's gate counted in C1, the tracking
+       stack redone with thresholds measured at that length.
+     - ``make thresholds`` (doc/thresholds.rst); the ``startup`` bench prints
+       the tracking-stack margin at every corner.
+   * - R4
+     - Amplify at slow with the output at 0.9 V: M6's DIBL and M7's output
+       conductance move V(n1) away from the replica MT2, so Ron drops and
+       the zero moves up. The loop bench held the output at 0.3 V only.
+     - Medium
+     - M6 at L = 1 um so V(n1) moves little over the output range.
+     - ``loop`` bench holds the output at 0.3, 0.6 and 0.9 V in amplify at
+       every corner.
+   * - R5
+     - Fast corner, 1 ms ramp: the start-up reference was taken mid-ramp, so
+       a strongly supply-dependent bias passed. At slow the crossing of
+       1.08 V may never be detected.
+     - High
+     - The reference is taken 100 us after the ramp ends, and the crossing
+       time is computed as tramp x 1.08 / vdd.
+     - ``startup`` bench, both ramps, every corner.
+   * - R6
+     - The model agreement row was empty at tt and fast, and at slow the
+       transistor figure itself was not resolved at ngspice's default
+       tolerance.
+     - Medium
+     - Settling runs at reltol 1e-5 with vntol 1 uV and a 0.5 ns maximum
+       step, checked once by halving the step.
+     - ``settling`` bench prints step_check_uv. The model bench is not built
+       yet and stands in signoff/pending.
+   * - R7
+     - The noise budget left out the switch's kT/C and the reset state.
+     - Medium
+     - Noise is summed from .noise in reset (switch on, tail cut) and in
+       amplify, with a CDS weighting between the two samples and the ADC's
+       kT/C.
+     - ``noise`` bench prints each part and the total at 85 C, every corner.
+   * - R8
+     - A start-up circuit that fails leaves the bias at zero current; the
+       5 us reading and the final reading are then equal, and the row passes
+       on a dead column.
+     - High
+     - The startup bench also runs the column with the bias forced into its
+       running state, and compares the ramped run's final tail current and
+       vtrack with that run.
+     - ``startup`` bench prints final_mismatch_pct, and bias_error_pct
+       includes it.
+   * - R9
+     - Fast corner, 1 ms ramp: a plain beta multiplier and tail move the tail
+       current by 4 to 11% between 1.087 and 1.32 V, against the 2% row.
+     - High
+     - The tail is cascoded from vbpc, and the beta multiplier's mirrors are
+       cascoded.
+     - ``startup`` bench at every corner with both ramps.
+   * - N1
+     - An over-range pixel clips the output and pulls the Cc node below
+       ground at the next reset.
+     - Low
+     - None needed if the next dark cycle reads correctly.
+     - ``column`` bench runs a 0.5 V cycle followed by a dark cycle, prints
+       recovery_error_mv, and the dark cycle counts in transfer_error_mv.

@@ -1,0 +1,100 @@
+"""Figures that a bench's ngspice run can't combine itself.
+
+Run from the project root after a deck, as signoff's post script:
+python3 -m enkolo.post column|loop|noise. It reads the run folder given by
+SIGNOFF_DIR (or the current folder) and prints 'name = value' lines.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import loop, noise, transfer
+from .spice import BenchError, read_figures, read_table
+
+CYCLES = 7
+DARK = 1
+OVER_RANGE = 5
+LOOP_STATES = ("amplify_030", "amplify_060", "amplify_090", "reset")
+
+
+def column(folder):
+    names = [f"read_{k}" for k in range(1, CYCLES + 1)] + [f"step_{k}" for k in range(1, CYCLES + 1)]
+    values = read_figures(folder / "run.log", names)
+    outputs = [values[f"read_{k}"] for k in range(1, CYCLES + 1)]
+    steps = [values[f"step_{k}"] for k in range(1, CYCLES + 1)]
+    errors = transfer.transfer_errors(outputs, steps, DARK)
+    magnitude, index = transfer.worst(errors, skip=(OVER_RANGE,))
+    for k, error in enumerate(errors, start=1):
+        print(f"error_{k}_mv = {error * 1e3:.4f}")
+    print(f"worst_cycle = {index + 1}")
+    print(f"recovery_error_mv = {abs(errors[OVER_RANGE + 1]) * 1e3:.4f}")
+    print(f"transfer_error_mv = {magnitude * 1e3:.4f}")
+
+
+def loop_margins(folder):
+    margins = {}
+    for state in LOOP_STATES:
+        frequency, voltages = read_table(folder / f"loop_{state}_v.txt")
+        current_frequency, currents = read_table(folder / f"loop_{state}_i.txt")
+        if frequency.shape != current_frequency.shape or np.any(frequency != current_frequency):
+            raise BenchError(f"loop_{state}: the two injections are on different grids")
+        try:
+            gain = loop.tian_loop_gain(voltages["v_driver"], voltages["v_load"], currents["i_load"])
+        except KeyError as error:
+            raise BenchError(f"loop_{state}: vector {error} missing") from None
+        margin, crossover = loop.phase_margin(frequency, gain)
+        margins[state] = margin
+        print(f"dc_loop_gain_{state}_db = {20 * math.log10(abs(gain[0])):.2f}")
+        print(f"crossover_{state}_mhz = {crossover / 1e6:.3f}")
+        print(f"phase_margin_{state}_deg = {margin:.2f}")
+    worst_state = min(margins, key=margins.get)
+    print(f"worst_state = {LOOP_STATES.index(worst_state) + 1}")
+    print(f"phase_margin_deg = {margins[worst_state]:.2f}")
+
+
+def noise_sum(folder):
+    values = read_figures(folder / "run.log", ["read_delay_s", "noise_temp_c", "adc_cap_f", "column_gain"])
+    spectra = {}
+    for name in ("reset", "reference", "amplify"):
+        frequency, vectors = read_table(folder / f"noise_{name}.txt")
+        if "onoise_spectrum" not in vectors:
+            raise BenchError(f"noise_{name}.txt: onoise_spectrum missing")
+        spectra[name] = (frequency, vectors["onoise_spectrum"])
+    frequency = spectra["reset"][0]
+    for name, (other, _) in spectra.items():
+        if other.shape != frequency.shape or np.any(other != frequency):
+            raise BenchError(f"noise_{name}.txt is on another frequency grid")
+    parts = noise.readout_noise(
+        frequency, spectra["reset"][1], spectra["amplify"][1],
+        gain=values["column_gain"], delay=values["read_delay_s"],
+        temp_c=values["noise_temp_c"], adc_cap=values["adc_cap_f"],
+        reference_density=spectra["reference"][1],
+    )
+    for name in ("slow", "reset", "amplify", "cds", "reference", "adc"):
+        print(f"noise_{name}_uv = {parts[name] * 1e6:.2f}")
+    print(f"noise_uv = {parts['total'] * 1e6:.2f}")
+
+
+COMMANDS = {"column": column, "loop": loop_margins, "noise": noise_sum}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in COMMANDS:
+        print(f"usage: python3 -m enkolo.post {'|'.join(COMMANDS)}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        COMMANDS[argv[0]](folder)
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,70 @@
+"""Readers for what the benches write: ngspice wrdata tables and name = value lines."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(RuntimeError):
+    """A bench output that is missing, garbled or incomplete."""
+
+
+def read_table(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns the scale and a dict of vectors; a vector named twice in a row is
+    complex (real, imaginary).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BenchError(f"{path}: fewer than two data rows")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(value) for value in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise BenchError(f"{path}: unparsed row ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise BenchError(f"{path}: rows do not match the header")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: a value is not finite")
+
+    vectors = {}
+    column = 1
+    while column < len(names):
+        name = names[column]
+        if column + 1 < len(names) and names[column + 1] == name:
+            vectors[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            vectors[name] = data[:, column]
+            column += 1
+    return data[:, 0], vectors
+
+
+def read_figures(path, names):
+    """Take the last value printed as 'name = number' for each of names from a log."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: missing")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{path}: {match.group(1)} is not a number: {match.group(2)!r}") from None
+            if not math.isfinite(value):
+                raise BenchError(f"{path}: {match.group(1)} is not finite")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"{path}: not printed: {', '.join(missing)}")
+    return found
