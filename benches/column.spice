@@ -1,7 +1,5 @@
 column readout sequence through reset, sample and amplify
 
-.include ../cells/core.spice
-.include ../cells/tgate.spice
 .include ../cells/column.spice
 .include pixel.spice
 

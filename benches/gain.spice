@@ -1,7 +1,5 @@
 closed-loop gain from a dark and a full-scale cycle
 
-.include ../cells/core.spice
-.include ../cells/tgate.spice
 .include ../cells/column.spice
 .include pixel.spice
 

@@ -1,7 +1,5 @@
 loop gain at the OTA output by Tian's method, amplify and reset
 
-.include ../cells/core.spice
-.include ../cells/tgate.spice
 .include ../cells/column.spice
 .include pixel.spice
 

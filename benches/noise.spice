@@ -1,7 +1,5 @@
 input-referred noise from .noise in reset and in amplify
 
-.include ../cells/core.spice
-.include ../cells/tgate.spice
 .include ../cells/column.spice
 
 * SUPPLIES AND REFERENCES

@@ -1,7 +1,5 @@
 input-referred offset of a dark cycle
 
-.include ../cells/core.spice
-.include ../cells/tgate.spice
 .include ../cells/column.spice
 .include pixel.spice
 

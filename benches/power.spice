@@ -1,7 +1,5 @@
 supply power of the column over one readout cycle
 
-.include ../cells/core.spice
-.include ../cells/tgate.spice
 .include ../cells/column.spice
 .include pixel.spice
 

@@ -1,7 +1,5 @@
 settling of a full-scale step, 0.15 V on the column line, 0.6 V at the output
 
-.include ../cells/core.spice
-.include ../cells/tgate.spice
 .include ../cells/column.spice
 .include pixel.spice
 

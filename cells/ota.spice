@@ -8,12 +8,17 @@ XM2a nd inn tail tail sg13_lv_pmos w=32u l=0.5u ng=8 ; cross-quad half
 XM2b nd inn tail tail sg13_lv_pmos w=32u l=0.5u ng=8 ; cross-quad half
 
 * MIRROR LOAD
-XM3 nd nd vss vss sg13_lv_nmos w=8u l=2u ng=2 ; diode under the inn side, 16 um2
-XM4 n1 nd vss vss sg13_lv_nmos w=8u l=2u ng=2 ; 16 um2
+* Each mirror device is a self-cascode: a long lower device under a wide short
+* one on the same gate. The upper device holds the lower one's drain near
+* 0.1 V, which raises the resistance at n1 without a bias line.
+XM3 nd_low nd vss vss sg13_lv_nmos w=4u l=2u ; 8 um2 for matching
+XM3C nd nd nd_low vss sg13_lv_nmos w=16u l=0.5u ng=4
+XM4 n1_low nd vss vss sg13_lv_nmos w=4u l=2u ; 8 um2 for matching
+XM4C n1 nd n1_low vss sg13_lv_nmos w=16u l=0.5u ng=4
 
 * TAIL
-* six segments of three units, all on in both phases; cutting them in reset
-* moved the output by -90 mV (doc/failures.rst)
+* Six segments of three units stay on in both phases. A constant tail keeps
+* the offset stored in reset equal to the offset in amplify.
 XMTS1 ts1 vbp vdd vdd sg13_lv_pmos w=6u l=2u ng=3
 XMTC1 tail vbpc ts1 vdd sg13_lv_pmos w=6u l=0.5u ng=3
 XMTS2 ts2 vbp vdd vdd sg13_lv_pmos w=6u l=2u ng=3
@@ -28,17 +33,46 @@ XMTS6 ts6 vbp vdd vdd sg13_lv_pmos w=6u l=2u ng=3
 XMTC6 tail vbpc ts6 vdd sg13_lv_pmos w=6u l=0.5u ng=3
 
 * OUTPUT STAGE
-XM6 out n1 vss vss sg13_lv_nmos w=4u l=1u ng=4 ; gm/Id near 10 at 20 uA, 1u fingers like MT2
-XM7 out vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=8 ; 8 units, 20 uA
+* A single NMOS reaches a gm/gds of only 25 to 35 with 0.3 V across it, at any
+* length, so M6 is a self-cascode like the mirror. MT2 in the bias block must
+* stay a quarter-width copy of both devices, or Rz stops tracking 1/gm6.
+XM6 out_low n1 vss vss sg13_lv_nmos w=4u l=1u ng=4 ; gm/Id near 10 at 20 uA
+XM6C out n1 out_low vss sg13_lv_nmos w=40u l=0.5u ng=8 ; wide and short for headroom at 0.3 V out
+XM7 out vbp_out vdd vdd sg13_lv_pmos w=32u l=2u ng=16 ; 16 units at half density, 20 uA
 
-* COMPENSATION
+* OUTPUT SOURCE BIAS
+* M7 runs at half the unit current density, so it is still saturated with
+* 0.18 V across it (0.9 V out at slow). Half a unit current is mirrored into
+* one unit diode to set its gate.
+XM8 vbn_out vbp vdd vdd sg13_lv_pmos w=2u l=2u ; one unit, 2.5 uA
+XM9 vbn_out vbn_out vss vss sg13_lv_nmos w=2u l=8u ng=2 ; long to hold the ratio over drain voltage
+XM10 vbp_out vbn_out vss vss sg13_lv_nmos w=1u l=8u ; one finger of XM9, 1.25 uA
+XM11 vbp_out vbp_out vdd vdd sg13_lv_pmos w=2u l=2u ; unit diode at half density
+
+* AMPLIFY COMPENSATION
 * Rz is a triode device with the same length as MT3 so that it tracks 1/gm6.
-XMZ n1 vtrack nz vss sg13_lv_nmos w=3u l=2u ; Rz near 12 kOhm at tt
-XCC nz out cap_cmim w=32.6u l=32.6u ; 1.6 pF for the unity-gain reset loop, bottom plate on out
+XMZ1 n1 vtrack nz1 vss sg13_lv_nmos w=1.9u l=2u ; Rz1 near 20 kOhm, zero at 0.9 to 1.2 fc
+XCC1 nz1 out cap_cmim w=22.3u l=22.3u ; 0.75 pF, bottom plate on out
+
+* RESET COMPENSATION
+* A second Miller branch joins only while rst is high. Its switch sits on the
+* output side, where it conducts at 0.3 V in reset, so Rz2 keeps its gate on
+* vtrack and the bias node sees no switching charge.
+XMZ2 n1 vtrack nz2 vss sg13_lv_nmos w=2.2u l=2u ; Rz2 near 17 kOhm, tracks like Rz1
+XCC2 nz2 nc2 cap_cmim w=31u l=31u ; 1.44 pF, bottom plate on the switch
+XMS2 nc2 rst_slow out vss sg13_lv_nmos w=1u l=0.13u ; 1 to 3 kOhm at 0.3 V, small against Rz2
+
+* BRANCH SWITCH DRIVE
+* The weak pull-down lets the branch open about a nanosecond after the reset
+* switch, so its charge lands once inn is isolated and leaves no lasting error.
+XMSU rst_slow rst_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMSD rst_slow rst_b vss vss sg13_lv_nmos w=0.15u l=4u ; weak on purpose
 
 * ESTIMATED WIRE LOADS
 CWN1 n1 vss 3f
-CWNZ nz vss 2f
+CWNZ1 nz1 vss 2f
+CWNZ2 nz2 vss 2f
+CWNC2 nc2 vss 2f
 CWTAIL tail vss 3f
 CWOUT out vss 5f
 .ends ota
