@@ -42,7 +42,7 @@ Xadc_steady out_steady 0 cap_cmim w=25.7u l=25.7u
 
 .control
 set num_threads=1
-save v(xcolumn.xcore.vtrack) v(xreference.xcore.vtrack) v(vdd)
+save v(xcolumn.xcore.vtrack) v(xreference.xcore.vtrack) v(vdd) @n.xcolumn.xcore.xbias.xmt1.nsg13_lv_pmos[vdss]
 + @n.xcolumn.xcore.xota.xmts1.nsg13_lv_pmos[ids] @n.xcolumn.xcore.xota.xmts2.nsg13_lv_pmos[ids]
 + @n.xcolumn.xcore.xota.xmts3.nsg13_lv_pmos[ids] @n.xcolumn.xcore.xota.xmts4.nsg13_lv_pmos[ids]
 + @n.xcolumn.xcore.xota.xmts5.nsg13_lv_pmos[ids] @n.xcolumn.xcore.xota.xmts6.nsg13_lv_pmos[ids]
@@ -69,6 +69,11 @@ meas tran tail_forced find tail_reference at=$&settled
 meas tran vtrack_reading find vtrack at=$&reading
 meas tran vtrack_settled find vtrack at=$&settled
 meas tran vtrack_forced find vtrack_reference at=$&settled
+
+* TRACKING-STACK MARGIN
+* what MT1 has across it beyond its saturation voltage, once settled
+let stack_margin = v(vdd) - vtrack - @n.xcolumn.xcore.xbias.xmt1.nsg13_lv_pmos[vdss]
+meas tran stack_margin_v find stack_margin at=$&settled
 
 * ERRORS
 * a column that never starts reads its own dead state at both times, so the

@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. They worked concrete cases by hand and reported
-the faults below, each with its failing case. A second reading of the plan
-added R8 and R9. Every fix is in the circuit or the benches, and no limit
-was eased.
+the faults R1 to R7, each with its failing case. A second reading of the plan
+added R8 and R9. The first simulations then broke two parts of the plan (R10
+and R11), and the changes made for them were reviewed in the same way, which
+found R12 and R13. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -91,6 +92,43 @@ was eased.
      - The tail is cascoded from vbpc, and the beta multiplier's mirrors are
        cascoded.
      - ``startup`` bench at every corner with both ramps.
+   * - R10
+     - Cutting the tail to a sixth in reset moved the output by -88 mV at tt
+       when rst fell, with no pixel step: the tail node stepped by 70 to
+       80 mV and coupled the inn-side gate charge onto inn, and the stored
+       offset differed from the amplify offset (doc/failures.rst).
+     - High
+     - The tail stays constant. A second Miller branch (Cc2 with its own
+       tracked Rz2) joins only while rst is high and slows the reset loop.
+     - ``column`` bench (transfer_error_mv, recovery_error_mv) and ``loop``
+       bench, state ``reset``, at every corner.
+   * - R11
+     - Fast corner: gate leakage of the switch's dummy and the pair into inn,
+       about 0.3 nA, drifted the output by -1.5 mV/us through Cf, and the
+       settling figure read 3.9 mV.
+     - High
+     - inp is sampled through a copy of S_rst onto a copy of Cs + Cf, so both
+       inputs take the same leakage and switch charge.
+     - ``settling`` bench at every corner.
+   * - R12
+     - The noise frozen on inp by the replica switch reaches the output with
+       the noise gain, about 5, for the part of it that inn does not follow
+       in reset (most of it, since the switch's bandwidth is far above the
+       loop's). Taken as gain 1 it would be 17 uV instead of about 89 uV.
+     - Low
+     - Already counted by the bench: the reset-state noise is taken between
+       inn and inp, so the untracked part of the inp sample carries its full
+       weight. The model must carry it the same way.
+     - ``noise`` bench (noise_reset_uv, noise_reference_uv) at every corner.
+   * - R13
+     - The replica's charge cancellation depends on rst and rst_b being
+       aligned: the dark level moves by 13.6 mV/ns of skew at ff (8.4 at tt),
+       so a 0.1 ns spread in a bank gives about 0.34 mV of column offset at
+       the input.
+     - Low (medium for a bank)
+     - Not fixed yet. The phases come from the bench; deriving rst_b inside
+       each column belongs with the 64-column bank.
+     - None yet; listed in signoff/pending as ``rst_skew``.
    * - N1
      - An over-range pixel clips the output and pulls the Cc node below
        ground at the next reset.

@@ -1,0 +1,71 @@
+* enkolo bias: constant-gm reference, unit PMOS gate, cascode gate and Rz tracking gate
+
+.subckt bias vdd vss vbp vbpc vtrack
+
+* MULTIPLIER
+* Both PMOS branches are unit source and unit cascode stacks like the OTA tail, and the
+* amplifier holds their drains at the same level near the tail drain, so the vdd
+* dependence of the OTA's own stacks is copied into vbp and cancelled.
+XM1 inner_a vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=2          ; two units
+XM2 drain_a vbpc inner_a vdd sg13_lv_pmos w=4u l=0.5u ng=2   ; two unit cascodes
+XM3 inner_b vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=2
+XM4 drain_b vbpc inner_b vdd sg13_lv_pmos w=4u l=0.5u ng=2
+XR1 drain_a tap_a vss rppd w=0.5u l=98u b=0                   ; lifts drain_a to about 0.72 V
+XR2 tap_a gate_n vss rppd w=0.5u l=71u b=0
+XM5 gate_n gate_n vss vss sg13_lv_nmos w=8u l=1u ng=8         ; 1u fingers, shared by every mirror
+XR3 drain_b tap_b vss rppd w=0.5u l=98u b=0
+XR4 tap_b bottom_b vss rppd w=0.5u l=71u b=0
+XM6 bottom_b gate_n degen vss sg13_lv_nmos w=32u l=1u ng=32   ; K = 4
+XR5 degen vss vss rppd w=0.5u l=19.3u b=0                     ; sets 5 uA per branch
+XR6 drain_b drain_a vss rppd w=0.5u l=400u b=0                ; 210k, see below
+
+* AMPLIFIER
+* XR6 takes the multiplier's gain from about 20 to about 3, so the amplifier can run
+* at 1.2 uA against a small vbp decoupling and still slew fast enough for the 1 us ramp.
+XM7 mirror tap_b tail vss sg13_lv_nmos w=4u l=1u
+XM8 vbp tap_a tail vss sg13_lv_nmos w=4u l=1u
+XM9 mirror mirror vdd vdd sg13_lv_pmos w=0.4u l=2u           ; unit density, so no systematic offset
+XM10 vbp mirror vdd vdd sg13_lv_pmos w=0.4u l=2u
+XM11 tail gate_n vss vss sg13_lv_nmos w=2u l=1u ng=2
+XM12 vdd vbp vdd vdd sg13_lv_pmos w=20u l=10u ng=4            ; 2.7 pF to vdd
+
+* CASCODE BIAS
+* vbpc is a follower copy of cascode_ref, which sits one cascode VSG plus about 0.17 V
+* below vdd. The reference is a stack of short PMOS devices because they keep the halo
+* threshold, so the drop follows the L = 0.5u cascode across corners.
+XM13 sense vbp vdd vdd sg13_lv_pmos w=0.4u l=2u               ; 0.2 unit
+XM14 sense sense vss vss sg13_lv_nmos w=1u l=4u
+XM15 sense vdd sense_filtered vss sg13_lv_nmos w=0.15u l=20u  ; about 700k
+XC1 sense_filtered vss cap_cmim w=10u l=10u
+XM16 stack_1 cascode_ref vdd vdd sg13_lv_pmos w=0.15u l=0.2u
+XM17 stack_2 cascode_ref stack_1 vdd sg13_lv_pmos w=0.15u l=0.2u
+XM18 stack_3 cascode_ref stack_2 vdd sg13_lv_pmos w=0.15u l=0.2u
+XM19 stack_4 cascode_ref stack_3 vdd sg13_lv_pmos w=0.15u l=0.2u
+XM20 stack_5 cascode_ref stack_4 vdd sg13_lv_pmos w=0.15u l=0.2u
+XM21 cascode_ref cascode_ref stack_5 vdd sg13_lv_pmos w=0.15u l=0.2u
+XM22 cascode_ref sense_filtered vss vss sg13_lv_nmos w=1u l=4u
+XM23 follower_gate vbp vdd vdd sg13_lv_pmos w=0.3u l=6u
+XM24 follower_gate follower_gate cascode_ref vss sg13_lv_nmos w=1u l=1u
+XM25 vdd follower_gate vbpc vss sg13_lv_nmos w=10u l=1u ng=10 ; same 1u fingers as XM24
+XM26 vbpc sense_filtered vss vss sg13_lv_nmos w=3u l=4u ng=3  ; 1.8 uA pull-down
+XC2 follower_gate vdd cap_cmim w=40u l=40u
+XC3 vbpc vss cap_cmim w=25u l=25u
+
+* TRACKING
+* MT1 is fed from a copy of the multiplier current instead of vbp, and runs at a low
+* density, so it stays saturated with 0.15 V across it at slow, 1.08 V.
+XM27 track_tail gate_n vss vss sg13_lv_nmos w=1u l=1u         ; 1/8 of XM5
+XM28 track_gate drain_a track_tail vss sg13_lv_nmos w=4u l=1u ng=4
+XM29 track_gate track_gate vdd vdd sg13_lv_pmos w=4u l=4u ng=2
+XMT1 vtrack track_gate vdd vdd sg13_lv_pmos w=30u l=4u ng=15  ; 7.5 x XM29
+XMT3 vtrack vtrack n1 vss sg13_lv_nmos w=2u l=2u
+XMT2 n1 n1 vss vss sg13_lv_nmos w=1u l=1u                     ; M6 density
+
+* START-UP
+* XM31 only has to beat the weak pull-up, so the start-up lets go at about a third of
+* the final current and the amplifier finishes the job.
+XM30 start vss vdd vdd sg13_lv_pmos w=0.15u l=30u             ; 0.2 uA
+XM31 start gate_n vss vss sg13_lv_nmos w=1u l=1u
+XM32 vbp start vss vss sg13_lv_nmos w=1u l=4u                 ; long for low leakage at fast
+
+.ends
