@@ -67,4 +67,9 @@ XM30 start vss vdd vdd sg13_lv_pmos w=0.15u l=30u             ; 0.2 uA
 XM31 start gate_n vss vss sg13_lv_nmos w=1u l=1u
 XM32 vbp start vss vss sg13_lv_nmos w=1u l=4u                 ; long for low leakage at fast
 
+* ESTIMATED WIRE LOADS
+CWVBP vbp vss 10f ; runs to 27 unit gates across the core
+CWVBPC vbpc vss 8f
+CWVTRACK vtrack vss 4f
+
 .ends
