@@ -84,14 +84,18 @@ found R12 and R13. No limit was eased.
        running state, and compares the ramped run's final tail current and
        vtrack with that run.
      - ``startup`` bench prints final_mismatch_pct, and bias_error_pct
-       includes it.
+       includes it. The planted fault ``dead_startup`` gates the start-up
+       off, and the bench fails on it at every corner.
    * - R9
      - Fast corner, 1 ms ramp: a plain beta multiplier and tail move the tail
        current by 4 to 11% between 1.087 and 1.32 V, against the 2% row.
      - High
-     - The tail is cascoded from vbpc, and the beta multiplier's mirrors are
-       cascoded.
-     - ``startup`` bench at every corner with both ramps.
+     - The tail is cascoded from vbpc. The beta multiplier's mirrors are
+       cascoded the same way, and an amplifier holds their drains equal by
+       driving vbp, so the tail's own supply dependence is copied into vbp.
+     - ``startup`` bench at every corner with both ramps (0.87% at fast,
+       1 ms ramp). The regulation amplifier's own phase margin is not
+       measured yet and stands in signoff/pending as ``bias_loop``.
    * - R10
      - Cutting the tail to a sixth in reset moved the output by -88 mV at tt
        when rst fell, with no pixel step: the tail node stepped by 70 to

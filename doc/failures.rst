@@ -50,3 +50,32 @@ Bench DC paths moved by the gate leakage
 The loop bench first set the amplify DC point with 1 TOhm resistors. Tens of
 picoamperes of gate current through them moved inn by volts. The DC loop is
 now closed through 1 GH inductors, with a DC source setting the output level.
+
+Open-loop gain left no margin on the gain row
+---------------------------------------------
+
+With a plain NMOS driver (L = 1 um) and mirror (L = 2 um) the OTA's DC gain was
+about 58 dB, and the column's gain came out at 3.956 at tt and 3.949 at fast,
+against 3.94 to 4.06. An NMOS with 0.3 V across it reaches a gm/gds of only 25
+to 35 at any length, so a longer device gained 1.5 to 2 dB at most. The driver
+and the mirror are now self-cascodes (a long lower device under a wide short one
+on the same gate), M7 runs at half density to stay saturated at 0.9 V out, and
+the DC gain is 68 to 76 dB. The gain is now 3.978 to 3.991.
+
+The tracking replica was left behind by the driver
+--------------------------------------------------
+
+When M6 became a self-cascode, the bias block's MT2 was still a single device.
+V(n1) and VGS(MT2) then differed, Rz no longer tracked 1/gm6, and the reset
+margin at slow fell to 52 degrees. MT2 is now a quarter-width copy of both
+driver devices, and the margin is 64 degrees. The replica must change with the
+driver, and the comment beside M6 says so.
+
+The reset margin at slow depended on the real bias current
+----------------------------------------------------------
+
+The reset branch was first tuned with an ideal bias that gave the tracking
+stack 0.7 of its typical current at slow. The real bias gives it 0.59, so Rz2
+was larger at slow and the reset margin was 56.5 degrees. Rz2 was widened from
+2.2 to 2.6 um and its switch from 1 to 2 um, which gives 64 to 68 degrees at
+the three corners.
