@@ -126,13 +126,16 @@ found R12 and R13. No limit was eased.
      - ``noise`` bench (noise_reset_uv, noise_reference_uv) at every corner.
    * - R13
      - The replica's charge cancellation depends on rst and rst_b being
-       aligned: the dark level moves by 13.6 mV/ns of skew at ff (8.4 at tt),
-       so a 0.1 ns spread in a bank gives about 0.34 mV of column offset at
-       the input.
+       aligned. The reviewer's hand check gave 13.6 mV/ns of skew at the
+       output at ff (8.4 at tt), so a 0.1 ns spread in a bank gives about
+       0.34 mV of column offset at the input.
      - Low (medium for a bank)
      - Not fixed yet. The phases come from the bench; deriving rst_b inside
        each column belongs with the 64-column bank.
-     - None yet; listed in signoff/pending as ``rst_skew``.
+     - ``skew`` bench: three columns with rst_b 0.25 ns early, aligned and
+       late. On the schematic it gives 7.0, 2.0 and 14.2 mV/ns at tt, slow
+       and fast (skew_slope_mv_per_ns). It has no row, and the case stays in
+       signoff/pending as ``rst_skew``.
    * - N1
      - An over-range pixel clips the output and pulls the Cc node below
        ground at the next reset.

@@ -31,7 +31,7 @@ reach both inputs alike.
 | cell | file | contents |
 |---|---|---|
 | ota | cells/ota.spice | PMOS input pair in four halves for a cross-quad, self-cascode NMOS mirror, self-cascode NMOS driver M6, PMOS load M7, amplify compensation Cc1 with the tracked triode Rz1, reset compensation Cc2 with Rz2 switched in while rst is high, constant cascoded tail |
-| bias | cells/bias.spice | beta multiplier with rppd and start-up, vbp and vbpc for the PMOS current sources, and the tracking stack whose top is vtrack |
+| bias | cells/bias.spice | beta multiplier with rppd, cascoded and regulated by an amplifier that drives vbp, with start-up; vbpc for the cascodes; the tracking stack whose top is vtrack |
 | core | cells/core.spice | ota and bias joined; the cell to be drawn |
 | tgate | cells/tgate.spice | CMOS transmission gate with half-size dummies clocked in antiphase |
 | column | cells/column.spice | network (Cs, Cf, S_rst and the replica S_cm and Cp) and core |
