@@ -5,7 +5,7 @@ MODELS := $(KIT)/models
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup pytest signoff test tt thresholds clean
+.PHONY: all setup pytest signoff test tt thresholds crossings clean
 
 all: test
 
@@ -50,6 +50,24 @@ thresholds:
 	  echo "== $$1 ($$2, $$3 C)"; \
 	  sed -n '/^length_um/,$$p' build/thresholds/$$1.log | grep -E '^(length_um|[0-9])' || exit 1; \
 	done
+
+# CROSSINGS
+# each block's shortest bench once at the crossings of the ranges, outside CI
+CROSSINGS := slow_hot fast_cold fast_hot_low slow_fast_passives fast_slow_passives
+CROSSING_BENCHES := loop offset column gain
+
+crossings: setup
+	@mkdir -p build/crossings
+	@missed=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES) startup; do \
+	    case $$bench in startup) extra="--at tramp=1u";; *) extra="--samples 0";; esac; \
+	    signoff sim crossings/enkolo.toml $$bench --corner $$corner $$extra \
+	      > build/crossings/$$bench.$$corner.log 2>&1 || missed=1; \
+	    grep -E "^row |^$$bench " build/crossings/$$bench.$$corner.log | cut -c1-240; \
+	  done; \
+	done; \
+	test $$missed = 0
 
 clean:
 	rm -rf build spec

@@ -58,8 +58,8 @@ XCC1 nz1 out cap_cmim w=22.3u l=22.3u ; 0.75 pF, bottom plate on out
 * A second Miller branch joins only while rst is high. Its switch sits on the
 * output side, where it conducts at 0.3 V in reset, so Rz2 keeps its gate on
 * vtrack and the bias node sees no switching charge.
-XMZ2 n1 vtrack nz2 vss sg13_lv_nmos w=2.6u l=2u ; Rz2 near 14 kOhm, set for 65 deg in reset at slow and fast
-XCC2 nz2 nc2 cap_cmim w=31u l=31u ; 1.44 pF, bottom plate on the switch
+XMZ2 n1 vtrack nz2 vss sg13_lv_nmos w=3.2u l=2u ; Rz2 near 12 kOhm, 68 deg or more in reset at every crossing
+XCC2 nz2 nc2 cap_cmim w=40u l=40u ; 2.4 pF, bottom plate on the switch
 XMS2 nc2 rst_slow out vss sg13_lv_nmos w=2u l=0.13u ; 0.5 to 1.5 kOhm at 0.3 V, small against Rz2
 
 * BRANCH SWITCH DRIVE

@@ -79,3 +79,13 @@ stack 0.7 of its typical current at slow. The real bias gives it 0.59, so Rz2
 was larger at slow and the reset margin was 56.5 degrees. Rz2 was widened from
 2.2 to 2.6 um and its switch from 1 to 2 um, which gives 64 to 68 degrees at
 the three corners.
+
+The reset loop lost margin with slow devices and best-case passives
+-------------------------------------------------------------------
+
+The first run of the crossings found the reset margin at 55.8 degrees with ss
+devices at 1.08 V and -40 C but best-case resistors and capacitors. The
+constant-gm bias gives its highest current with the lowest rppd, Cc is 10%
+low, and the reset crossover rose to 48 MHz. Cc2 was raised from 1.44 to
+2.4 pF and Rz2 widened from 2.6 to 3.2 um, which gives 68 degrees there and
+71 to 79 degrees at the three corners and the other crossings.

@@ -95,7 +95,9 @@ kT/C (enkolo/noise.py).
 What is not done yet stands in signoff/pending and is printed by every CI run:
 the drawn and extracted core, the Python model and its agreement row, the
 1024-column estimate, the datasheet, the planted faults still missing, the
-crossings run, and the rst/rst_b skew case of the design review.
+tracking-stack headroom at two crossings (doc/crossings.rst), a phase-margin
+figure for the bias's regulation loop, and the rst/rst_b skew case of the
+design review.
 
 ## Set-up and use
 
@@ -120,3 +122,4 @@ list is printed at the end of every CI run.
 - doc/design_review.rst: the faults found in the plan and its changes, with their fixes and tests
 - doc/failures.rst: design failures met so far, with their causes and fixes
 - doc/thresholds.rst: the threshold sweep behind the headroom budget
+- doc/crossings.rst: the shortest benches at the crossings of the ranges (`make crossings`)
