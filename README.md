@@ -59,10 +59,10 @@ specification are judged here on the schematic until the core is drawn.
 |---|---|---|---|---|
 | closed-loop gain | 3.94 to 4.06 | 3.989 | 3.990 | 3.978 |
 | settling error at 500 ns, 0.6 V step (mV) | 0.6 | 0.020 | 0.002 | 0.185 |
-| loop phase margin, worst state (deg) | 60 | 68.4 | 64.4 | 66.3 |
+| loop phase margin, worst state (deg) | 60 | 74.9 | 75.8 | 71.0 |
 | offset sigma, 40 samples (mV) | 2.5 | 0.21 | 0.19 | n/a |
 | bias error 5 us after 1.08 V, 1 us and 1 ms ramps (%) | 2 | 0.05, 0.36 | 0.02, 0.00 | 0.03, 0.87 |
-| input-referred noise at 85 C, estimate (uV rms) | 300 | 173 | 172 | 181 |
+| input-referred noise at 85 C, estimate (uV rms) | 300 | 170 | 167 | 179 |
 | power (mW) | 0.15 | 0.112 | n/a | n/a |
 | transfer error over the readout sequence (mV) | 9 | 1.71 | 1.44 | 3.27 |
 | model agreement at 500 ns (mV) | 0.2 | not built | not built | not built |
@@ -77,15 +77,15 @@ Other figures of the same run:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| amplify crossover at 0.3 / 0.6 / 0.9 V out (MHz) | 15.1 / 14.9 / 14.3 | 20.0 / 19.0 / 16.8 | 10.4 / 11.0 / 10.9 |
-| amplify phase margin at 0.3 / 0.6 / 0.9 V out (deg) | 95.1 / 95.2 / 95.4 | 89.9 / 92.2 / 96.2 | 94.1 / 94.0 / 93.8 |
-| reset crossover (MHz) and phase margin (deg) | 27.2, 68.4 | 34.3, 64.4 | 22.3, 66.3 |
-| dark cycle after a 0.5 V over-range cycle (mV) | 0.012 | 0.001 | 0.026 |
-| large-signal overshoot of the 0.6 V step (mV) | 74 | 121 | 0 |
+| amplify crossover at 0.3 / 0.6 / 0.9 V out (MHz) | 15.0 / 14.7 / 14.2 | 19.7 / 18.8 / 16.5 | 10.4 / 11.0 / 10.9 |
+| amplify phase margin at 0.3 / 0.6 / 0.9 V out (deg) | 94.6 / 94.7 / 94.9 | 89.6 / 91.8 / 95.8 | 93.7 / 93.5 / 93.4 |
+| reset crossover (MHz) and phase margin (deg) | 20.7, 74.9 | 26.8, 75.8 | 17.3, 71.0 |
+| dark cycle after a 0.5 V over-range cycle (mV) | 0.012 | 0.002 | 0.001 |
+| large-signal overshoot of the 0.6 V step (mV) | 76 | 123 | 0 |
 | lowest V(n1) during the step (V) | 0.14 | 0.04 | 0.30 |
 | tail current (uA) | 45.2 | 31.4 | 61.7 |
 | tracking-stack margin (mV) | 153 | 26 | 256 |
-| noise: reset sample / amplify / ADC kT/C (uV rms) | 157 / 90 / 19 | 155 / 92 / 19 | 164 / 95 / 19 |
+| noise: reset sample / amplify / ADC kT/C (uV rms) | 154 / 90 / 19 | 150 / 92 / 19 | 161 / 95 / 19 |
 
 The noise row is an estimate: ngspice has no periodic noise analysis and its
 devices are silent in a transient, so the figure is summed from .noise in the
