@@ -56,7 +56,7 @@ XM27 track_tail gate_n vss vss sg13_lv_nmos w=1u l=1u         ; 1/8 of XM5
 XM28 track_gate drain_a track_tail vss sg13_lv_nmos w=4u l=1u ng=4
 XM29 track_gate track_gate vdd vdd sg13_lv_pmos w=4u l=4u ng=2
 XMT1 vtrack track_gate vdd vdd sg13_lv_pmos w=30u l=4u ng=15  ; 7.5 x XM29
-XMT3 vtrack vtrack mt2 vss sg13_lv_nmos w=2u l=2u ; same L as Rz1 and Rz2
+XMT3 vtrack vtrack mt2 vss sg13_lv_nmos w=4.5u l=2u ; same L as Rz1 and Rz2, low VGS for MT1 headroom
 XMT2 mt2_low mt2 vss vss sg13_lv_nmos w=1u l=1u ; quarter of M6
 XMT2C mt2 mt2 mt2_low vss sg13_lv_nmos w=10u l=0.5u ng=2 ; quarter of M6C
 

@@ -51,14 +51,14 @@ XM11 vbp_out vbp_out vdd vdd sg13_lv_pmos w=2u l=2u ; unit diode at half density
 
 * AMPLIFY COMPENSATION
 * Rz is a triode device with the same length as MT3 so that it tracks 1/gm6.
-XMZ1 n1 vtrack nz1 vss sg13_lv_nmos w=1.9u l=2u ; Rz1 near 20 kOhm, zero at 0.9 to 1.2 fc
+XMZ1 n1 vtrack nz1 vss sg13_lv_nmos w=3.3u l=2u ; Rz1 near 22 kOhm at tt
 XCC1 nz1 out cap_cmim w=22.3u l=22.3u ; 0.75 pF, bottom plate on out
 
 * RESET COMPENSATION
 * A second Miller branch joins only while rst is high. Its switch sits on the
 * output side, where it conducts at 0.3 V in reset, so Rz2 keeps its gate on
 * vtrack and the bias node sees no switching charge.
-XMZ2 n1 vtrack nz2 vss sg13_lv_nmos w=3.2u l=2u ; Rz2 near 12 kOhm, 68 deg or more in reset at every crossing
+XMZ2 n1 vtrack nz2 vss sg13_lv_nmos w=5.9u l=2u ; Rz2 near 11 kOhm at tt, 66 deg or more in reset at every crossing
 XCC2 nz2 nc2 cap_cmim w=40u l=40u ; 2.4 pF, bottom plate on the switch
 XMS2 nc2 rst_slow out vss sg13_lv_nmos w=2u l=0.13u ; 0.5 to 1.5 kOhm at 0.3 V, small against Rz2
 

@@ -37,57 +37,56 @@ Results of ``make crossings`` on the schematic (core and tgate not drawn):
      - Tail current (uA)
      - Tracking-stack margin (mV)
    * - slow_hot
-     - 79.2
+     - 78.4
      - 3.976
      - 3.51
      - -0.60
      - 0.07
      - 50.5
-     - -65
+     - 7
    * - fast_cold
-     - 74.7
+     - 75.2
      - 3.991
      - 1.36
      - 0.11
      - 0.03
      - 39.9
-     - 399
+     - 460
    * - fast_hot_low
-     - 74.0
+     - 71.5
      - 3.957
      - 6.08
      - -1.08
      - 0.02
      - 62.3
-     - 24
+     - 121
    * - slow_fast_passives
-     - 68.0
+     - 66.1
      - 3.988
      - 1.88
      - -0.12
      - 0.02
      - 40.1
-     - -14
+     - 47
    * - fast_slow_passives
-     - 71.5
+     - 68.1
      - 3.986
      - 2.04
      - -0.42
      - 0.11
      - 47.9
-     - 331
+     - 423
 
-Every row holds at every crossing. Two things are worth noting:
+Every row holds at every crossing, and the table is from the mended circuit.
+The first runs found two faults, both in doc/failures.rst:
 
-- The first run of these benches found the reset margin at 55.8 degrees at
-  slow_fast_passives, where the bias current is high and Cc is low. Cc2 went
-  from 1.44 to 2.4 pF and Rz2 from 2.6 to 3.2 um wide, and the table above is
-  from the mended circuit (doc/failures.rst).
-- The tracking stack runs out of room at slow_hot and slow_fast_passives:
-  MT1 has 65 mV and 14 mV less across it than its saturation voltage, so its
-  current and vtrack sag there. The margins still hold, but Rz no longer
-  tracks as designed at those two crossings. This is listed in
-  signoff/pending as ``stack_headroom``.
-- At fast_hot_low the gain is 3.957 and the transfer error 6.1 mV, the
-  smallest margins seen. The driver's self-cascode is near the edge of
-  saturation with 0.3 V at the output there.
+- The reset margin was 55.8 degrees at slow_fast_passives, where the bias
+  current is high and Cc is low.
+- The tracking stack ran out of room at slow_hot and slow_fast_passives,
+  where MT1 had 65 mV and 14 mV less across it than its saturation voltage.
+  MT3 now runs at a lower density, and the tightest margin is 7 mV at
+  slow_hot.
+
+At fast_hot_low the gain is 3.957 and the transfer error 6.1 mV, the
+smallest margins seen. The driver's self-cascode is near the edge of
+saturation with 0.3 V at the output there.

@@ -87,5 +87,14 @@ The first run of the crossings found the reset margin at 55.8 degrees with ss
 devices at 1.08 V and -40 C but best-case resistors and capacitors. The
 constant-gm bias gives its highest current with the lowest rppd, Cc is 10%
 low, and the reset crossover rose to 48 MHz. Cc2 was raised from 1.44 to
-2.4 pF and Rz2 widened from 2.6 to 3.2 um, which gives 68 degrees there and
-71 to 79 degrees at the three corners and the other crossings.
+2.4 pF and Rz2 widened from 2.6 to 3.2 um, which gave 68 degrees there.
+
+The tracking stack ran out of headroom at two crossings
+-------------------------------------------------------
+
+The same run found MT1 below saturation at slow_hot (ss, 1.08 V, 85 C) by
+65 mV and at slow_fast_passives by 14 mV, so vtrack sagged and Rz stopped
+tracking there. MT3 was widened from 2 to 4.5 um, which lowers its VGS, and
+Rz1 and Rz2 were widened to 3.3 and 5.9 um to keep their on-resistance. The
+tightest stack margin is now 7 mV (slow_hot), and the reset margin is 66 to
+78 degrees at the three corners and the five crossings.

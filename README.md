@@ -58,16 +58,16 @@ specification are judged here on the schematic until the core is drawn.
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
 | closed-loop gain | 3.94 to 4.06 | 3.989 | 3.990 | 3.978 |
-| settling error at 500 ns, 0.6 V step (mV) | 0.6 | 0.020 | 0.002 | 0.185 |
-| loop phase margin, worst state (deg) | 60 | 74.9 | 75.8 | 71.0 |
+| settling error at 500 ns, 0.6 V step (mV) | 0.6 | 0.020 | 0.001 | 0.185 |
+| loop phase margin, worst state (deg) | 60 | 75.3 | 71.8 | 67.6 |
 | offset sigma, 40 samples (mV) | 2.5 | 0.21 | 0.19 | n/a |
-| bias error 5 us after 1.08 V, 1 us and 1 ms ramps (%) | 2 | 0.05, 0.36 | 0.02, 0.00 | 0.03, 0.87 |
-| input-referred noise at 85 C, estimate (uV rms) | 300 | 170 | 167 | 179 |
+| bias error 5 us after 1.08 V, 1 us and 1 ms ramps (%) | 2 | 0.05, 0.24 | 0.02, 0.00 | 0.03, 0.87 |
+| input-referred noise at 85 C, estimate (uV rms) | 300 | 171 | 165 | 179 |
 | power (mW) | 0.15 | 0.112 | n/a | n/a |
 | transfer error over the readout sequence (mV) | 9 | 1.71 | 1.44 | 3.27 |
 | model agreement at 500 ns (mV) | 0.2 | not built | not built | not built |
 | stretch: offset sigma (mV) | 1.2 | 0.21 | 0.19 | n/a |
-| stretch: settling error at 400 ns (mV) | 0.6 | 0.021 | 0.004 | 0.192 |
+| stretch: settling error at 400 ns (mV) | 0.6 | 0.022 | 0.009 | 0.192 |
 
 The specification holds offset at tt and slow and power at tt alone, so the cells
 marked n/a are not run. The model's agreement row is not met because the model
@@ -77,15 +77,15 @@ Other figures of the same run:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| amplify crossover at 0.3 / 0.6 / 0.9 V out (MHz) | 15.0 / 14.7 / 14.2 | 19.7 / 18.8 / 16.5 | 10.4 / 11.0 / 10.9 |
-| amplify phase margin at 0.3 / 0.6 / 0.9 V out (deg) | 94.6 / 94.7 / 94.9 | 89.6 / 91.8 / 95.8 | 93.7 / 93.5 / 93.4 |
-| reset crossover (MHz) and phase margin (deg) | 20.7, 74.9 | 26.8, 75.8 | 17.3, 71.0 |
-| dark cycle after a 0.5 V over-range cycle (mV) | 0.012 | 0.002 | 0.001 |
-| large-signal overshoot of the 0.6 V step (mV) | 76 | 123 | 0 |
-| lowest V(n1) during the step (V) | 0.14 | 0.04 | 0.30 |
+| amplify crossover at 0.3 / 0.6 / 0.9 V out (MHz) | 15.9 / 15.3 / 14.4 | 23.4 / 22.4 / 19.8 | 10.2 / 10.7 / 10.6 |
+| amplify phase margin at 0.3 / 0.6 / 0.9 V out (deg) | 93.3 / 93.6 / 93.9 | 77.9 / 81.6 / 88.3 | 92.4 / 91.8 / 91.4 |
+| reset crossover (MHz) and phase margin (deg) | 19.9, 75.3 | 30.8, 71.8 | 16.0, 67.6 |
+| dark cycle after a 0.5 V over-range cycle (mV) | 0.008 | 0.005 | 0.001 |
+| large-signal overshoot of the 0.6 V step (mV) | 93 | 136 | 0.1 |
+| lowest V(n1) during the step (V) | 0.15 | 0.05 | 0.30 |
 | tail current (uA) | 45.2 | 31.4 | 61.7 |
-| tracking-stack margin (mV) | 153 | 26 | 256 |
-| noise: reset sample / amplify / ADC kT/C (uV rms) | 154 / 90 / 19 | 150 / 92 / 19 | 161 / 95 / 19 |
+| tracking-stack margin (mV) | 232 | 85 | 356 |
+| noise: reset sample / amplify / ADC kT/C (uV rms) | 155 / 90 / 19 | 148 / 89 / 19 | 162 / 95 / 19 |
 
 The noise row is an estimate: ngspice has no periodic noise analysis and its
 devices are silent in a transient, so the figure is summed from .noise in the
@@ -94,10 +94,9 @@ kT/C (enkolo/noise.py).
 
 What is not done yet stands in signoff/pending and is printed by every CI run:
 the drawn and extracted core, the Python model and its agreement row, the
-1024-column estimate, the datasheet, the planted faults still missing, the
-tracking-stack headroom at two crossings (doc/crossings.rst), a phase-margin
-figure for the bias's regulation loop, and the rst/rst_b skew case of the
-design review.
+1024-column estimate, the datasheet, the planted faults still missing, a
+phase-margin figure for the bias's regulation loop, and the rst/rst_b skew case
+of the design review.
 
 ## Set-up and use
 
