@@ -94,8 +94,10 @@ found R12 and R13. No limit was eased.
        cascoded the same way, and an amplifier holds their drains equal by
        driving vbp, so the tail's own supply dependence is copied into vbp.
      - ``startup`` bench at every corner with both ramps (0.87% at fast,
-       1 ms ramp). The regulation amplifier's own phase margin is not
-       measured yet and stands in signoff/pending as ``bias_loop``.
+       1 ms ramp). The regulation amplifier is a feedback loop of its own,
+       so the ``bias_loop`` bench measures its phase margin by Tian's method
+       in a copy of the bias with the amplifier's output split from vbp, and
+       the own row ``bias_loop_stability`` holds it to 60 degrees.
    * - R10
      - Cutting the tail to a sixth in reset moved the output by -88 mV at tt
        when rst fell, with no pixel step: the tail node stepped by 70 to

@@ -64,6 +64,7 @@ specification are judged here on the schematic until the core is drawn.
 | bias error 5 us after 1.08 V, 1 us and 1 ms ramps (%) | 2 | 0.05, 0.24 | 0.02, 0.00 | 0.03, 0.87 |
 | input-referred noise at 85 C, estimate (uV rms) | 300 | 171 | 165 | 179 |
 | power (mW) | 0.15 | 0.112 | n/a | n/a |
+| own row: bias regulation loop phase margin (deg) | 60 | 82.0 | 80.4 | 83.2 |
 | transfer error over the readout sequence (mV) | 9 | 1.71 | 1.44 | 3.27 |
 | model agreement at 500 ns (mV) | 0.2 | not built | not built | not built |
 | stretch: offset sigma (mV) | 1.2 | 0.21 | 0.19 | n/a |
@@ -94,9 +95,9 @@ kT/C (enkolo/noise.py).
 
 What is not done yet stands in signoff/pending and is printed by every CI run:
 the drawn and extracted core, the Python model and its agreement row, the
-1024-column estimate, the datasheet, the planted faults still missing, a
-phase-margin figure for the bias's regulation loop, and the rst/rst_b skew case
-of the design review.
+1024-column estimate, the datasheet, the planted faults still missing, our own
+script for two of the kit's layout rules, and the rst/rst_b skew case of the
+design review.
 
 ## Set-up and use
 
