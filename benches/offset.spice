@@ -30,6 +30,13 @@ tran 0.5n 1.5u 0 2n
 meas tran read find v(out) at=1.5u
 meas tran reference find v(vcm) at=1.5u
 let offset_mv = (read - reference) / 4 * 1e3
-echo offset_mv = $&offset_mv
+
+* a stuck output has no spread, so a dark level more than 100 mV from vcm gives
+* no figure rather than a small sigma
+if abs(read - reference) < 0.1
+  echo offset_mv = $&offset_mv
+else
+  echo dark output out of range, no offset figure
+end
 .endc
 .end

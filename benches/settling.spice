@@ -43,8 +43,15 @@ let overshoot_mv = (peak - final) * 1e3
 meas tran start find v(out) at=0.999u
 let output_step_v = final - start
 echo output_step_v = $&output_step_v
-echo error_400ns_mv = $&error_400ns_mv
-echo error_500ns_mv = $&error_500ns_mv
+
+* a column whose output never makes the 0.6 V step would read as settled, so the
+* errors are printed only for a step within 10% of it
+if output_step_v > 0.54 & output_step_v < 0.66
+  echo error_400ns_mv = $&error_400ns_mv
+  echo error_500ns_mv = $&error_500ns_mv
+else
+  echo output step out of range, no settling figure
+end
 echo overshoot_mv = $&overshoot_mv
 set coarse = $&error_500ns_mv
 

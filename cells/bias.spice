@@ -51,7 +51,7 @@ XC3 vbpc vss cap_cmim w=25u l=25u
 
 * TRACKING
 * MT1 is fed from a copy of the multiplier current instead of vbp, and runs at a low
-* density, so it stays saturated with 0.15 V across it at slow, 1.08 V.
+* density, so it stays saturated with 0.2 V across it at slow, 1.08 V.
 XM27 track_tail gate_n vss vss sg13_lv_nmos w=1u l=1u         ; 1/8 of XM5
 XM28 track_gate drain_a track_tail vss sg13_lv_nmos w=4u l=1u ng=4
 XM29 track_gate track_gate vdd vdd sg13_lv_pmos w=4u l=4u ng=2

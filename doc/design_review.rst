@@ -100,7 +100,7 @@ found R12 and R13. No limit was eased.
        the own row ``bias_loop_stability`` holds it to 60 degrees.
    * - R10
      - Cutting the tail to a sixth in reset moved the output by -88 mV at tt
-       when rst fell, with no pixel step: the tail node stepped by 70 to
+       when rst fell, with no pixel step (schematic, scratch column bench): the tail node stepped by 70 to
        80 mV and coupled the inn-side gate charge onto inn, and the stored
        offset differed from the amplify offset (doc/failures.rst).
      - High
@@ -111,7 +111,7 @@ found R12 and R13. No limit was eased.
    * - R11
      - Fast corner: gate leakage of the switch's dummy and the pair into inn,
        about 0.3 nA, drifted the output by -1.5 mV/us through Cf, and the
-       settling figure read 3.9 mV.
+       settling figure read 3.9 mV (schematic, scratch bench).
      - High
      - inp is sampled through a copy of S_rst onto a copy of Cs + Cf, so both
        inputs take the same leakage and switch charge.
@@ -120,7 +120,8 @@ found R12 and R13. No limit was eased.
      - The noise frozen on inp by the replica switch reaches the output with
        the noise gain, about 5, for the part of it that inn does not follow
        in reset (most of it, since the switch's bandwidth is far above the
-       loop's). Taken as gain 1 it would be 17 uV instead of about 89 uV.
+       loop's). Taken as gain 1 it would be 17 uV instead of about 89 uV
+       (the reviewer's hand check).
      - Low
      - Already counted by the bench: the reset-state noise is taken between
        inn and inp, so the untracked part of the inp sample carries its full

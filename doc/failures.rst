@@ -1,13 +1,18 @@
 Design failures
 ===============
 
-Each failure met while designing the column, with its cause and fix.
+Each failure met while designing the column, with its cause and fix. Every
+figure here is from the schematic. Figures before a fix come from scratch
+benches of the block, or from ``signoff sim signoff/enkolo.toml BENCH`` on the
+version of the day; figures after a fix come from ``signoff run
+signoff/enkolo.toml`` and ``make crossings`` on this version.
 
 Cutting the tail in reset moved the output
 ------------------------------------------
 
 The first OTA cut its tail current to a sixth while rst was high, to slow the
-unity-feedback reset loop down. In the column the output then moved by -88 mV
+unity-feedback reset loop down. In a scratch column bench with an ideal bias
+and a 500 Ohm switch, the output then moved by -88 mV
 at tt (-57 mV at slow, -115 mV at fast) when rst fell, with no pixel step.
 Two effects added up. When the tail current returned, the pair's source moved
 up by 70 to 80 mV and pushed charge from the inn-side gate onto inn. And in
@@ -16,8 +21,9 @@ driver's VGS, so the offset stored in reset was not the offset in amplify.
 
 We keep the tail constant and slow the reset loop with a second Miller branch
 (Cc2 with its own tracked Rz2) that is switched in only while rst is high.
-Amplify keeps the planned compensation. The shift with no pixel step is now
-below 0.05 mV apart from the switch's own charge.
+Amplify keeps the planned compensation. In the same scratch bench the shift
+with no pixel step fell to 0.05 mV or less, apart from the switch's own
+charge.
 
 Gate leakage drifted the output through Cf
 ------------------------------------------
@@ -25,20 +31,22 @@ Gate leakage drifted the output through Cf
 At the fast corner (85 C) the tgate's NMOS dummy on inn, which is on during
 amplify, leaks about 0.2 nA through its gate, and the inn-side pair gates
 another 0.07 nA. That current can only flow through Cf, so the output drifted
-by -1.5 mV/us, and the settling figure (the output at 500 ns against the output
-3 us after rst falls) read 3.9 mV against 0.6 mV. At tt the drift was
--0.19 mV/us.
+by -1.5 mV/us in a scratch bench, and the settling figure (the output at
+500 ns against the output 3 us after rst falls) read 3.9 mV against 0.6 mV.
+At tt the drift was -0.19 mV/us.
 
 inp is now sampled through a copy of S_rst onto a copy of Cs + Cf instead of
 being tied to vcm. Both inputs then take the same leakage and the same switch
-charge, and inn follows inp without any charge passing through Cf. The
-settling figure at fast fell to 0.02 mV.
+charge, and inn follows inp without any charge passing through Cf. The settling
+bench then read 0.02 mV at fast; with the later gain stages it reads
+0.185 mV, most of it the leakage difference between the two pair halves.
 
 The amplify-state noise run counted leakage noise without bound
 ----------------------------------------------------------------
 
 In amplify inn and inp float, so .noise shows the gate current's shot noise
-integrating on them as a 1/f^2 spectrum, and the first noise sum read 554 uV.
+integrating on them as a 1/f^2 spectrum, and the first noise sum (``signoff
+sim`` of the noise bench at tt, 85 C, with an ideal bias) read 554 uV.
 In a real readout that integration starts when rst falls and lasts 500 ns.
 Below 1 / (2 pi 500 ns) the estimate now takes the reset spectrum with the
 double sample's weighting, and the bench pixel is replaced by a noiseless
@@ -55,12 +63,13 @@ Open-loop gain left no margin on the gain row
 ---------------------------------------------
 
 With a plain NMOS driver (L = 1 um) and mirror (L = 2 um) the OTA's DC gain was
-about 58 dB, and the column's gain came out at 3.956 at tt and 3.949 at fast,
+about 58 dB, and the gain bench (ideal bias) read 3.956 at tt and 3.949 at fast,
 against 3.94 to 4.06. An NMOS with 0.3 V across it reaches a gm/gds of only 25
 to 35 at any length, so a longer device gained 1.5 to 2 dB at most. The driver
 and the mirror are now self-cascodes (a long lower device under a wide short one
 on the same gate), M7 runs at half density to stay saturated at 0.9 V out, and
-the DC gain is 68 to 76 dB. The gain is now 3.978 to 3.991.
+the DC gain is 68 to 76 dB in scratch benches. The gain bench now reads
+3.978 to 3.991.
 
 The tracking replica was left behind by the driver
 --------------------------------------------------
