@@ -36,9 +36,9 @@ XMTC6 tail vbpc ts6 vdd sg13_lv_pmos w=6u l=0.5u ng=3
 * A single NMOS reaches a gm/gds of only 25 to 35 with 0.3 V across it, at any
 * length, so M6 is a self-cascode like the mirror. MT2 in the bias block must
 * stay a quarter-width copy of both devices, or Rz stops tracking 1/gm6.
-XM6 out_low n1 vss vss sg13_lv_nmos w=4u l=1u ng=4 ; gm/Id near 10 at 20 uA
+XM6 out_low n1 vss vss sg13_lv_nmos w=4u l=1u ng=4 ; gm/Id near 9 at 23 uA (tt)
 XM6C out n1 out_low vss sg13_lv_nmos w=40u l=0.5u ng=8 ; wide and short for headroom at 0.3 V out
-XM7 out vbp_out vdd vdd sg13_lv_pmos w=32u l=2u ng=16 ; 16 units at half density, 20 uA
+XM7 out vbp_out vdd vdd sg13_lv_pmos w=32u l=2u ng=16 ; 16 units at half density, 23 uA at tt
 
 * OUTPUT SOURCE BIAS
 * M7 runs at half the unit current density, so it is still saturated with
