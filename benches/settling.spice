@@ -21,14 +21,17 @@ Rrstb rstb_source rst_b 100
 Vfd fd_source 0 PWL(0 {fd_reset} 1.01u {fd_reset} 1.03u {fd_reset-step/sf_gain})
 
 * COLUMN, PIXEL AND ADC LOAD
+* the column is written out as its network and core, so that probes of the
+* core's inner nets reach an extracted core as well
 Xpixel vdd_pixel 0 fd_source pix vbn pixel
-Xcolumn vdd 0 pix vcm rst rst_b out column
+Xnetwork vdd 0 pix vcm inp inn out rst rst_b network
+Xcore vdd 0 inp inn out rst rst_b core
 Xadc out 0 cap_cmim w=25.7u l=25.7u ; 1 pF ADC sampling capacitor
 
 .control
 set num_threads=1
 option reltol=1e-5 vntol=1u method=gear
-save v(out) v(xcolumn.xcore.xota.n1)
+save v(out) v(xcore.xota.n1) v(xcore.vbp) v(xcore.vbpc) v(xcore.vtrack)
 
 * FULL RUN, 0.5 NS STEP
 tran 0.1n 4u 0 0.5n
@@ -36,7 +39,7 @@ meas tran final find v(out) at=4u
 meas tran at_400 find v(out) at=1.4u
 meas tran at_500 find v(out) at=1.5u
 meas tran peak max v(out) from=1u to=4u
-meas tran n1_min_v min v(xcolumn.xcore.xota.n1) from=1u to=4u
+meas tran n1_min_v min v(xcore.xota.n1) from=1u to=4u
 let error_400ns_mv = abs(at_400 - final) * 1e3
 let error_500ns_mv = abs(at_500 - final) * 1e3
 let overshoot_mv = (peak - final) * 1e3
@@ -53,6 +56,29 @@ else
   echo output step out of range, no settling figure
 end
 echo overshoot_mv = $&overshoot_mv
+
+* BIAS LINES DURING THE STEP
+meas tran vbp_before find v(xcore.vbp) at=0.999u
+meas tran vbp_high max v(xcore.vbp) from=1u to=4u
+meas tran vbp_low min v(xcore.vbp) from=1u to=4u
+meas tran vbpc_before find v(xcore.vbpc) at=0.999u
+meas tran vbpc_high max v(xcore.vbpc) from=1u to=4u
+meas tran vbpc_low min v(xcore.vbpc) from=1u to=4u
+meas tran vtrack_before find v(xcore.vtrack) at=0.999u
+meas tran vtrack_high max v(xcore.vtrack) from=1u to=4u
+meas tran vtrack_low min v(xcore.vtrack) from=1u to=4u
+let vbp_up = vbp_high - vbp_before
+let vbp_down = vbp_before - vbp_low
+let vbpc_up = vbpc_high - vbpc_before
+let vbpc_down = vbpc_before - vbpc_low
+let vtrack_up = vtrack_high - vtrack_before
+let vtrack_down = vtrack_before - vtrack_low
+let vbp_excursion_mv = (vbp_up + vbp_down + abs(vbp_up - vbp_down)) / 2 * 1e3
+let vbpc_excursion_mv = (vbpc_up + vbpc_down + abs(vbpc_up - vbpc_down)) / 2 * 1e3
+let vtrack_excursion_mv = (vtrack_up + vtrack_down + abs(vtrack_up - vtrack_down)) / 2 * 1e3
+echo vbp_excursion_mv = $&vbp_excursion_mv
+echo vbpc_excursion_mv = $&vbpc_excursion_mv
+echo vtrack_excursion_mv = $&vtrack_excursion_mv
 set coarse = $&error_500ns_mv
 
 * SAME RUN, STEP HALVED

@@ -1,4 +1,4 @@
-.subckt bias vdd vss vbp vbpc vtrack
+.subckt bias vdd vss vbp vbpc vbp_out vtrack
 
 * MULTIPLIER
 * Both PMOS branches are unit source and unit cascode stacks like the OTA tail, and the
@@ -15,17 +15,17 @@ XR3 drain_b tap_b vss rppd w=0.5u l=98u b=0
 XR4 tap_b bottom_b vss rppd w=0.5u l=71u b=0
 XM6 bottom_b gate_n degen vss sg13_lv_nmos w=32u l=1u ng=32   ; K = 4
 XR5 degen vss vss rppd w=0.5u l=19.3u b=0                     ; sets 5 uA per branch
-XR6 drain_b drain_a vss rppd w=0.5u l=400u b=0                ; 210k, see below
+XR6 drain_b drain_a vss rppd w=0.5u l=100u b=0                ; about 52k, see below
 
 * AMPLIFIER
-* XR6 takes the multiplier's gain from about 20 to about 3, so the amplifier can run
-* at 1.2 uA against a small vbp decoupling and still slew fast enough for the 1 us ramp.
+* XR6 lowers the multiplier's own gain, so the amplifier can run at 1.2 uA against a
+* small vbp decoupling and still slew fast enough for the 1 us ramp.
 XM7 mirror tap_b tail vss sg13_lv_nmos w=4u l=1u
 XM8 vbp tap_a tail vss sg13_lv_nmos w=4u l=1u
 XM9 mirror mirror vdd vdd sg13_lv_pmos w=0.4u l=2u           ; unit density, so no systematic offset
 XM10 vbp mirror vdd vdd sg13_lv_pmos w=0.4u l=2u
 XM11 tail gate_n vss vss sg13_lv_nmos w=2u l=1u ng=2
-XM12 vdd vbp vdd vdd sg13_lv_pmos w=20u l=10u ng=4            ; 2.7 pF to vdd
+XM12 vdd vbp vdd vdd sg13_lv_pmos w=10u l=10u ng=2            ; 1.1 pF to vdd, the regulation loop's dominant pole
 
 * CASCODE BIAS
 * vbpc is a follower copy of cascode_ref, which sits one cascode VSG plus about 0.17 V
@@ -46,16 +46,29 @@ XM23 follower_gate vbp vdd vdd sg13_lv_pmos w=0.3u l=6u
 XM24 follower_gate follower_gate cascode_ref vss sg13_lv_nmos w=1u l=1u
 XM25 vdd follower_gate vbpc vss sg13_lv_nmos w=10u l=1u ng=10 ; same 1u fingers as XM24
 XM26 vbpc sense_filtered vss vss sg13_lv_nmos w=3u l=4u ng=3  ; 1.8 uA pull-down
-XC2 follower_gate vdd cap_cmim w=40u l=40u
-XC3 vbpc vss cap_cmim w=25u l=25u
+XC2 follower_gate vdd cap_cmim w=20u l=20u
+XC3 vbpc vss cap_cmim w=10u l=10u
+
+* DRIVER LOAD BIAS
+* M7 in the OTA runs at half the unit current density, so it is still saturated
+* with 0.18 V across it (0.9 V out at slow). Half a unit current is mirrored into
+* one unit diode to set its gate.
+XM33 vbn_out vbp vdd vdd sg13_lv_pmos w=2u l=2u               ; one unit, 2.5 uA
+XM34 vbn_out vbn_out vss vss sg13_lv_nmos w=2u l=8u ng=2      ; long to hold the ratio over drain voltage
+XM35 vbp_out vbn_out vss vss sg13_lv_nmos w=1u l=8u           ; one finger of XM34, 1.25 uA
+XM36 vbp_out vbp_out vdd vdd sg13_lv_pmos w=2u l=2u           ; unit diode at half density
 
 * TRACKING
-* MT1 is fed from a copy of the multiplier current instead of vbp, and runs at a low
-* density, so it stays saturated with 0.2 V across it at slow, 1.08 V.
-XM27 track_tail gate_n vss vss sg13_lv_nmos w=1u l=1u         ; 1/8 of XM5
-XM28 track_gate drain_a track_tail vss sg13_lv_nmos w=4u l=1u ng=4
-XM29 track_gate track_gate vdd vdd sg13_lv_pmos w=4u l=4u ng=2
-XMT1 vtrack track_gate vdd vdd sg13_lv_pmos w=30u l=4u ng=15  ; 7.5 x XM29
+* XM37 is one unit of M7 with about M7's drain voltage at 0.3 V out, and its current
+* is handed on to MT1's low-density mirror, so MT2 carries a quarter of M6's current
+* while MT1 stays saturated at 1.08 V.
+XM37 track_sense vbp_out vdd vdd sg13_lv_pmos w=2u l=2u       ; one unit of M7
+XM38 sense_low track_sense vss vss sg13_lv_nmos w=2u l=8u ng=2
+XM38C track_sense track_sense sense_low vss sg13_lv_nmos w=16u l=1u ng=4
+XM39 gate_low track_sense vss vss sg13_lv_nmos w=2u l=8u ng=2
+XM39C track_gate track_sense gate_low vss sg13_lv_nmos w=16u l=1u ng=4
+XM40 track_gate track_gate vdd vdd sg13_lv_pmos w=16u l=4u ng=8
+XMT1 vtrack track_gate vdd vdd sg13_lv_pmos w=64u l=4u ng=32  ; 4 x XM40
 XMT3 vtrack vtrack mt2 vss sg13_lv_nmos w=4.5u l=2u ; same L as Rz1 and Rz2, low VGS for MT1 headroom
 XMT2 mt2_low mt2 vss vss sg13_lv_nmos w=1u l=1u ; quarter of M6
 XMT2C mt2 mt2 mt2_low vss sg13_lv_nmos w=10u l=0.5u ng=2 ; quarter of M6C
@@ -66,10 +79,5 @@ XMT2C mt2 mt2 mt2_low vss sg13_lv_nmos w=10u l=0.5u ng=2 ; quarter of M6C
 XM30 start vss vdd vdd sg13_lv_pmos w=0.15u l=30u             ; 0.2 uA
 XM31 start gate_n vss vss sg13_lv_nmos w=1u l=1u
 XM32 vbp start vss vss sg13_lv_nmos w=1u l=4u                 ; long for low leakage at fast
-
-* ESTIMATED WIRE LOADS
-CWVBP vbp vss 10f ; runs to 27 unit gates across the core
-CWVBPC vbpc vss 8f
-CWVTRACK vtrack vss 4f
 
 .ends

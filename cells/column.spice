@@ -1,3 +1,5 @@
+.include tgate.spice
+
 .subckt network vdd vss pix vcm inp inn out rst rst_b
 
 * SAMPLING CAPACITOR

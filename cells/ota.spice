@@ -1,4 +1,4 @@
-.subckt ota vdd vss inp inn out rst rst_b vbp vbpc vtrack
+.subckt ota vdd vss inp inn out rst rst_b vbp vbpc vbp_out vtrack
 
 * INPUT PAIR
 * The pair sits in its own well on the tail to keep the tail stack in saturation at slow.
@@ -40,26 +40,19 @@ XM6 out_low n1 vss vss sg13_lv_nmos w=4u l=1u ng=4 ; gm/Id near 9 at 23 uA (tt)
 XM6C out n1 out_low vss sg13_lv_nmos w=40u l=0.5u ng=8 ; wide and short for headroom at 0.3 V out
 XM7 out vbp_out vdd vdd sg13_lv_pmos w=32u l=2u ng=16 ; 16 units at half density, 23 uA at tt
 
-* OUTPUT SOURCE BIAS
-* M7 runs at half the unit current density, so it is still saturated with
-* 0.18 V across it (0.9 V out at slow). Half a unit current is mirrored into
-* one unit diode to set its gate.
-XM8 vbn_out vbp vdd vdd sg13_lv_pmos w=2u l=2u ; one unit, 2.5 uA
-XM9 vbn_out vbn_out vss vss sg13_lv_nmos w=2u l=8u ng=2 ; long to hold the ratio over drain voltage
-XM10 vbp_out vbn_out vss vss sg13_lv_nmos w=1u l=8u ; one finger of XM9, 1.25 uA
-XM11 vbp_out vbp_out vdd vdd sg13_lv_pmos w=2u l=2u ; unit diode at half density
-
 * AMPLIFY COMPENSATION
 * Rz is a triode device with the same length as MT3 so that it tracks 1/gm6.
-XMZ1 n1 vtrack nz1 vss sg13_lv_nmos w=3.3u l=2u ; Rz1 near 22 kOhm at tt
+XMZ1 n1 vtrack nz1 vss sg13_lv_nmos w=3.3u l=2u ; Rz1 near 18 kOhm at tt
 XCC1 nz1 out cap_cmim w=22.3u l=22.3u ; 0.75 pF, bottom plate on out
 
 * RESET COMPENSATION
 * A second Miller branch joins only while rst is high. Its switch sits on the
 * output side, where it conducts at 0.3 V in reset, so Rz2 keeps its gate on
 * vtrack and the bias node sees no switching charge.
-XMZ2 n1 vtrack nz2 vss sg13_lv_nmos w=5.9u l=2u ; Rz2 near 11 kOhm at tt, 66 deg or more in reset at every crossing
-XCC2 nz2 nc2 cap_cmim w=40u l=40u ; 2.4 pF, bottom plate on the switch
+XMZ2 n1 vtrack nz2 vss sg13_lv_nmos w=4u l=2u ; Rz2 near 14 kOhm at tt
+XCC2A nz2 nc2 cap_cmim w=20u l=20u ; 1.8 pF in three units, bottom plates on the switch
+XCC2B nz2 nc2 cap_cmim w=20u l=20u
+XCC2C nz2 nc2 cap_cmim w=20u l=20u
 XMS2 nc2 rst_slow out vss sg13_lv_nmos w=2u l=0.13u ; 0.5 to 1.5 kOhm at 0.3 V, small against Rz2
 
 * BRANCH SWITCH DRIVE
@@ -68,11 +61,4 @@ XMS2 nc2 rst_slow out vss sg13_lv_nmos w=2u l=0.13u ; 0.5 to 1.5 kOhm at 0.3 V, 
 XMSU rst_slow rst_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMSD rst_slow rst_b vss vss sg13_lv_nmos w=0.15u l=4u ; weak on purpose
 
-* ESTIMATED WIRE LOADS
-CWN1 n1 vss 3f
-CWNZ1 nz1 vss 2f
-CWNZ2 nz2 vss 2f
-CWNC2 nc2 vss 2f
-CWTAIL tail vss 3f
-CWOUT out vss 5f
 .ends ota

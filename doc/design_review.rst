@@ -6,7 +6,8 @@ specification and the plan. They worked concrete cases by hand and reported
 the faults R1 to R7, each with its failing case. A second reading of the plan
 added R8 and R9. The first simulations then broke two parts of the plan (R10
 and R11), and the changes made for them were reviewed in the same way, which
-found R12 and R13. No limit was eased.
+found R12 and R13. Reading the landed netlists before the layout found R14
+and R15. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -146,3 +147,40 @@ found R12 and R13. No limit was eased.
      - None needed if the next dark cycle reads correctly.
      - ``column`` bench runs a 0.5 V cycle followed by a dark cycle, prints
        recovery_error_mv, and the dark cycle counts in transfer_error_mv.
+   * - R14
+     - The tracking replica MT2 was fed from the beta multiplier through one
+       mirror chain and the driver M6 through another, so its current
+       density differed from M6's by +11% at tt, +25% at slow and +6% at
+       fast with the output at 0.3 V (schematic, scratch replica bench on the
+       previous version). Rz then tracked 1/gm6 less closely than designed.
+     - Medium
+     - M7's gate bias moved into the bias block, and MT1 takes its current
+       from XM37, one unit of M7 on M7's own gate, through a self-cascode
+       NMOS mirror into MT1's low-density diode XM40. The corrected current
+       lowered Rz2, so Rz2 was narrowed from 5.9 to 4.0 um.
+     - ``replica`` bench prints I(M6) / I(MT2) against the width ratio with
+       the output at 0.3, 0.6 and 0.9 V, and the own row
+       ``replica_density`` holds the 0.3 V figure within 3% at every corner
+       (-0.58, +1.93 and -1.54% at tt, slow and fast, extracted core). At
+       the crossings the worst is +2.99% (slow_fast_passives). With the
+       output at 0.9 V, M7's own drain conductance moves I(M6) by up to
+       -8.2% (fast_hot_low), which the replica can't follow. That figure is
+       printed and has no row.
+   * - R15
+     - The bias carried 3.5 pF of MIM, 200 um2 of MOS gate decoupling vbp
+       (XM12) and a 400 um rppd, and Cc2 was 2.4 pF, none of it sized against its
+       purpose before the layout.
+     - Low
+     - Each part was shrunk until its own check moved: the vbp decoupling
+       XM12 to 100 um2 (1.1 pF at tt), the follower-gate capacitor XC2 to 0.6 pF, the
+       vbpc capacitor XC3 to 0.15 pF, XR6 to 100 um, and Cc2 to three 20 um
+       units (1.8 pF). A capacitor on vtrack was tried and left out, because
+       0.34 pF only cut the 60 mV excursion of vtrack on a full-scale edge
+       (tt) to 42 mV. That excursion comes from Rz's channel charge as n1
+       collapses, and settling holds its rows with it.
+     - ``startup`` bench with the 1 us ramp, the own row
+       ``bias_loop_stability`` (79.4 deg or more, extracted), the
+       ``settling`` bench's printed vbp, vbpc and vtrack excursions, the
+       ``loop`` bench's reset state (66.4 deg or more, extracted), and
+       ``make crossings``.
+
