@@ -1,11 +1,13 @@
 bias start-up from a supply ramp
 
-.include ../cells/column.spice
-.include pixel.spice
+.include @header@
+.include @netlist@
+.include @root@/cells/column.spice
+.include @root@/benches/pixel.spice
 
 * RAMP AND READING TIMES
 * vdd crosses 1.08 V at tramp x 1.08 / vdd; the reference is 100 us after the ramp ends
-.param tramp=1u
+.param tramp=@tramp@
 .csparam crossing = {tramp * 1.08 / vdd}
 .csparam reading = {tramp * 1.08 / vdd + 5u}
 .csparam settled = {tramp + 100u}
@@ -42,24 +44,14 @@ Xadc_steady out_steady 0 cap_cmim w=25.7u l=25.7u
 
 .control
 set num_threads=1
-save v(xcolumn.xcore.vtrack) v(xreference.xcore.vtrack) v(vdd) @n.xcolumn.xcore.xbias.xmt1.nsg13_lv_pmos[vdss]
-+ @n.xcolumn.xcore.xota.xmts1.nsg13_lv_pmos[ids] @n.xcolumn.xcore.xota.xmts2.nsg13_lv_pmos[ids]
-+ @n.xcolumn.xcore.xota.xmts3.nsg13_lv_pmos[ids] @n.xcolumn.xcore.xota.xmts4.nsg13_lv_pmos[ids]
-+ @n.xcolumn.xcore.xota.xmts5.nsg13_lv_pmos[ids] @n.xcolumn.xcore.xota.xmts6.nsg13_lv_pmos[ids]
-+ @n.xreference.xcore.xota.xmts1.nsg13_lv_pmos[ids] @n.xreference.xcore.xota.xmts2.nsg13_lv_pmos[ids]
-+ @n.xreference.xcore.xota.xmts3.nsg13_lv_pmos[ids] @n.xreference.xcore.xota.xmts4.nsg13_lv_pmos[ids]
-+ @n.xreference.xcore.xota.xmts5.nsg13_lv_pmos[ids] @n.xreference.xcore.xota.xmts6.nsg13_lv_pmos[ids]
+save v(xcolumn.xcore.vtrack) v(xreference.xcore.vtrack) v(vdd) @saves@
 let stop = settled + 1e-6
 let largest = stop / 2000
 tran $&largest $&stop 0 $&largest
 
 * TAIL CURRENT AND VTRACK
-let tail = abs(@n.xcolumn.xcore.xota.xmts1.nsg13_lv_pmos[ids] + @n.xcolumn.xcore.xota.xmts2.nsg13_lv_pmos[ids]
-+ + @n.xcolumn.xcore.xota.xmts3.nsg13_lv_pmos[ids] + @n.xcolumn.xcore.xota.xmts4.nsg13_lv_pmos[ids]
-+ + @n.xcolumn.xcore.xota.xmts5.nsg13_lv_pmos[ids] + @n.xcolumn.xcore.xota.xmts6.nsg13_lv_pmos[ids])
-let tail_reference = abs(@n.xreference.xcore.xota.xmts1.nsg13_lv_pmos[ids] + @n.xreference.xcore.xota.xmts2.nsg13_lv_pmos[ids]
-+ + @n.xreference.xcore.xota.xmts3.nsg13_lv_pmos[ids] + @n.xreference.xcore.xota.xmts4.nsg13_lv_pmos[ids]
-+ + @n.xreference.xcore.xota.xmts5.nsg13_lv_pmos[ids] + @n.xreference.xcore.xota.xmts6.nsg13_lv_pmos[ids])
+let tail = @tail@
+let tail_reference = @tail_reference@
 let vtrack = v(xcolumn.xcore.vtrack)
 let vtrack_reference = v(xreference.xcore.vtrack)
 meas tran supply_at_reading find v(vdd) at=$&reading
@@ -72,7 +64,7 @@ meas tran vtrack_forced find vtrack_reference at=$&settled
 
 * TRACKING-STACK MARGIN
 * what MT1 has across it beyond its saturation voltage, once settled
-let stack_margin = v(vdd) - vtrack - @n.xcolumn.xcore.xbias.xmt1.nsg13_lv_pmos[vdss]
+let stack_margin = v(vdd) - vtrack - @stack_vdss@
 meas tran stack_margin_v find stack_margin at=$&settled
 
 * ERRORS

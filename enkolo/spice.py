@@ -1,7 +1,9 @@
 """Readers for what the benches write: ngspice wrdata tables and name = value lines."""
 
 import math
+import os
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -68,3 +70,30 @@ def read_figures(path, names):
     if missing:
         raise BenchError(f"{path}: not printed: {', '.join(missing)}")
     return found
+
+
+def run_ngspice(folder, name, deck):
+    """Write deck as folder/name.spice, run it in batch and return its log text.
+
+    Any error line or a non-zero exit fails, so a broken run never yields figures.
+    """
+    folder = Path(folder)
+    (folder / f"{name}.spice").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    if run.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
+        raise BenchError(f"ngspice failed; see {name}.log")
+    return log
+
+
+def signoff_environment(*parameters):
+    """Run folder, header, netlist and the named corner parameters of a command bench."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        values = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in parameters}
+    except KeyError as error:
+        raise BenchError(f"signoff's environment is incomplete ({error})") from None
+    return folder, header, netlist, values

@@ -2,39 +2,48 @@ from pathlib import Path
 
 import pytest
 
-from enkolo.bias_loop import split_subcircuit
+from enkolo.bias_loop import split_core
 from enkolo.spice import BenchError
 
 CASES = Path(__file__).parent / "cases"
 
 
 def lines_of(text):
-    return [line.split() for line in text.splitlines()]
+    return {line.split()[0]: line.split() for line in text.splitlines()}
 
 
-def test_only_the_drivers_move_to_the_drive_net():
-    split = lines_of(split_subcircuit((CASES / "split_bias.spice").read_text()))
-    assert split[0] == [".subckt", "bias_split", "vdd", "vss", "vbp", "vbpc", "vtrack", "vbp_drive"]
-    drains = {tokens[0]: tokens[1] for tokens in split[1:-1] if not tokens[0].startswith("+")}
-    assert drains == {"XM1": "inner", "XM8": "vbp_drive", "XM10": "vbp_drive", "XM12": "vdd", "XM32": "vbp"}
-    gates = {tokens[0]: tokens[2] for tokens in split[1:-1] if not tokens[0].startswith("+")}
-    assert gates["XM1"] == "vbp" and gates["XM12"] == "vbp"
-    assert ["+", "ng=4"] in split
-    assert split[-1] == [".ends", "bias_split"]
+@pytest.mark.parametrize("case", ["core_hierarchy.spice", "core_flat.spice"])
+def test_only_the_amplifier_outputs_move_to_the_drive_net(case):
+    split = split_core((CASES / case).read_text())
+    lines = lines_of(split)
+    header = split.splitlines()[0].split()
+    assert header[:2] == [".subckt", "core_split"] and header[-2:] == ["vbp", "vbp_drive"]
+    moved = sorted(name for name, tokens in lines.items() if "vbp_drive" in tokens[1:5])
+    kept = sorted(name for name, tokens in lines.items() if "vbp" in tokens[1:5])
+    if case == "core_hierarchy.spice":
+        assert moved == ["xbias_xm10", "xbias_xm8"]
+        assert kept == ["xbias_xm12"]
+    else:
+        assert moved == ["x0", "x3", "x4", "x7"]
+        assert kept == ["cw1", "x9"]
 
 
-def test_the_other_subcircuit_is_left_alone():
-    split = split_subcircuit((CASES / "split_bias.spice").read_text())
-    assert "other" not in split
+def test_split_keeps_every_device_and_its_sizes():
+    split = split_core((CASES / "core_hierarchy.spice").read_text())
+    lines = lines_of(split)
+    assert lines["xbias_xm12"][-3:] == ["w=10u", "l=10u", "ng=2"]
+    assert lines["xbias_xr1"][1:5] == ["xbias_drain_a", "xbias_tap_a", "vss", "rppd"]
+    assert lines["xota_xcc1"][1:3] == ["xota_nz1", "out"]
+    assert len(lines) == 16
 
 
 def test_split_refuses_what_it_cannot_do():
-    text = (CASES / "split_bias.spice").read_text()
+    text = (CASES / "core_hierarchy.spice").read_text()
     with pytest.raises(BenchError):
-        split_subcircuit(text, subcircuit="nokit")
+        split_core(text.replace("XM8 vbp tap_a", "XM8 other tap_a"))
     with pytest.raises(BenchError):
-        split_subcircuit(text, drivers=("xm8", "xm99"))
+        split_core(text.replace("mirror", "nokit"))
     with pytest.raises(BenchError):
-        split_subcircuit(text, drivers=("xm1",))
+        split_core(text.replace(".ends core", ""))
     with pytest.raises(BenchError):
-        split_subcircuit(text.replace(".ends\n", ""))
+        split_core(text.replace(".subckt core vdd vss", ".subckt core vbp vss"))
