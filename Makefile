@@ -5,7 +5,7 @@ MODELS := $(KIT)/models
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup pytest signoff test tt thresholds crossings clean
+.PHONY: all setup layout picture pytest signoff test tt schematic thresholds crossings clean
 
 all: test
 
@@ -17,11 +17,33 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# LAYOUT
+# each cell is drawn by its own script in its own folder; core reads ota and bias
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := ota bias core
+
+layout: build/gds/core.gds
+
+build/gds/core.gds: $(foreach cell,$(DRAWN),layout/$(cell).tcl) layout/extblock.py | setup
+	@mkdir -p build/gds
+	@for cell in $(DRAWN); do \
+	  rm -rf build/layout/$$cell; mkdir -p build/layout/$$cell; \
+	  ( cd build/layout/$$cell && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$$cell.tcl \
+	    > magic.log 2>&1 < /dev/null ) || { tail -20 build/layout/$$cell/magic.log; exit 1; }; \
+	  test -s build/layout/$$cell/$$cell.gds || { echo "no GDS for $$cell"; exit 1; }; \
+	done
+	python3 layout/extblock.py build/layout/core/core.gds
+	cp build/layout/core/core.gds $@
+
+# the committed picture of the layout
+picture: layout
+	python3 doc/render_layout.py
+
 # CHECKS
 pytest: setup
 	python3 -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -32,8 +54,31 @@ test: pytest signoff
 	@cat signoff/pending
 
 # THE COLUMN AT THE TYPICAL CORNER
-tt: setup
+tt: setup layout
 	signoff sim signoff/enkolo.toml column --corner tt
+
+# THE SCHEMATIC CORE
+# each bench with a row, at the row's corners, on the schematic core
+SCHEMATIC_RUNS := gain:tt,slow,fast settling:tt,slow,fast loop:tt,slow,fast offset:tt,slow \
+  noise:tt,slow,fast power:tt column:tt,slow,fast replica:tt,slow,fast bias_loop:tt,slow,fast \
+  startup:tt,slow,fast
+
+schematic: setup
+	@mkdir -p build/schematic
+	@missed=0; \
+	for run in $(SCHEMATIC_RUNS); do \
+	  bench=$${run%%:*}; \
+	  for corner in $$(echo $${run#*:} | tr , ' '); do \
+	    case $$bench in startup) ramps="1u 1m";; *) ramps=none;; esac; \
+	    for ramp in $$ramps; do \
+	      case $$ramp in none) extra="";; *) extra="--at tramp=$$ramp";; esac; \
+	      signoff sim signoff/enkolo.toml $$bench --corner $$corner --schematic $$extra \
+	        > build/schematic/$$bench.$$corner.$$ramp.log 2>&1 || missed=1; \
+	      grep -E "^row " build/schematic/$$bench.$$corner.$$ramp.log | cut -c1-160; \
+	    done; \
+	  done; \
+	done; \
+	test $$missed = 0
 
 # THRESHOLD AGAINST LENGTH
 # the slow corner is cold, the fast one hot, as in signoff/enkolo.limits.toml
@@ -54,9 +99,9 @@ thresholds:
 # CROSSINGS
 # each block's shortest bench once at the crossings of the ranges, outside CI
 CROSSINGS := slow_hot fast_cold fast_hot_low slow_fast_passives fast_slow_passives
-CROSSING_BENCHES := loop offset column gain
+CROSSING_BENCHES := loop offset column gain replica
 
-crossings: setup
+crossings: setup layout
 	@mkdir -p build/crossings
 	@missed=0; \
 	for corner in $(CROSSINGS); do \

@@ -1,11 +1,13 @@
 Design failures
 ===============
 
-Each failure met while designing the column, with its cause and fix. Every
-figure here is from the schematic. Figures before a fix come from scratch
-benches of the block, or from ``signoff sim signoff/enkolo.toml BENCH`` on the
-version of the day; figures after a fix come from ``signoff run
-signoff/enkolo.toml`` and ``make crossings`` on this version.
+Each failure met while designing the column, with its cause and fix. The
+figures of the sections up to the tracking stack are from the schematic,
+before the core was drawn. Figures before a fix come from scratch benches of
+the block, or from ``signoff sim signoff/enkolo.toml BENCH`` on the version of
+the day; figures after a fix come from ``signoff run signoff/enkolo.toml`` and
+``make crossings`` on the version of the day. The README gives the figures of
+this version, schematic and extracted.
 
 Cutting the tail in reset moved the output
 ------------------------------------------
@@ -107,3 +109,45 @@ tracking there. MT3 was widened from 2 to 4.5 um, which lowers its VGS, and
 Rz1 and Rz2 were widened to 3.3 and 5.9 um to keep their on-resistance. The
 tightest stack margin is now 7 mV (slow_hot), and the reset margin is 66 to
 78 degrees at the three corners and the five crossings.
+
+Generator defaults broke the kit's DRC
+--------------------------------------
+
+A lone transistor from Magic's generator, with its default options, failed
+the kit's DRC: its source and drain via columns end 0.15 um from the gate
+bar (M2.b), a one-finger device leaves gate pads below the Metal2 minimum
+area (M2.d), and the heads of rppd and the contacts of 0.15 um and 0.3 um
+fingers are below the Metal1 minimum area (M1.d). The layout scripts call
+the generator with ``viasrc 0 viadrn 0``, draw their own Metal2 straps
+inside the active area, and widen or pad whatever is left below the minimum
+area. ``signoff run signoff/core.toml`` now finds no DRC error.
+
+Device probes do not survive extraction
+---------------------------------------
+
+The startup bench read the tail current and MT1's saturation voltage from
+device probes such as ``@n.xcolumn.xcore.xota.xmts1.nsg13_lv_pmos[ids]``.
+The extracted core is flat, numbers its devices afresh and has one device
+per finger, so the probes named nothing. The benches that need a device's
+current (startup, replica, bias_loop) are now command benches that find the
+devices by their nets, in the schematic or the extracted netlist alike
+(``enkolo/netlist.py``), and sum every finger.
+
+Inner-net probes inside the column
+----------------------------------
+
+With the extracted core, the settling bench stopped with "no such vector"
+for ``v(xcolumn.xcore.xota.n1)``. The extracted net is ``xota_n1``, and
+signoff renames a probe of an inner net only where the core is instantiated
+in the deck itself, not inside the column subcircuit. The settling deck now
+places the column's network and core directly, and probes
+``v(xcore.xota.n1)``.
+
+The start-up fault only reached the schematic
+---------------------------------------------
+
+Once the core was drawn, the planted fault ``dead_startup``, which patched
+cells/bias.spice alone, no longer reached the netlist that the benches
+simulate, and the fault run stopped on a layout that did not match. The
+patch now makes the same slip in cells/bias.spice and layout/bias.tcl, and
+the fault rebuilds the layout.

@@ -31,8 +31,8 @@ reach both inputs alike.
 | cell | file | contents |
 |---|---|---|
 | ota | cells/ota.spice | PMOS input pair in four halves for a cross-quad, self-cascode NMOS mirror, self-cascode NMOS driver M6, PMOS load M7, amplify compensation Cc1 with the tracked triode Rz1, reset compensation Cc2 with Rz2 switched in while rst is high, constant cascoded tail |
-| bias | cells/bias.spice | beta multiplier with rppd, cascoded and regulated by an amplifier that drives vbp, with start-up; vbpc for the cascodes; the tracking stack whose top is vtrack |
-| core | cells/core.spice | ota and bias joined; the cell to be drawn |
+| bias | cells/bias.spice | beta multiplier with rppd, cascoded and regulated by an amplifier that drives vbp, with start-up; vbpc for the cascodes; M7's gate vbp_out; the tracking chain and stack whose top is vtrack, fed from a copy of M7 |
+| core | cells/core.spice | ota and bias joined; drawn in layout/ (doc/layout.rst) |
 | tgate | cells/tgate.spice | CMOS transmission gate with half-size dummies clocked in antiphase |
 | column | cells/column.spice | network (Cs, Cf, S_rst and the replica S_cm and Cp) and core |
 | pixel | benches/pixel.spice | bench source-follower pixel with its column sink and column-line load |
@@ -49,73 +49,100 @@ reach both inputs alike.
 
 ## Results
 
-All figures below are from one `signoff run signoff/enkolo.toml` of this version
-(`make test`), with core and tgate simulated from their schematics (no layout is
-drawn yet) at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives) and
-fast (ff, 1.32 V, 85 C, best-case passives). The rows marked extracted in the
-specification are judged here on the schematic until the core is drawn.
+The core is drawn in Magic (doc/layout.rst) and every bench simulates its
+extracted netlist (capacitance only) inside the schematic column, while the
+switches, capacitors and bench pixel stay schematic. The extracted figures
+below come from one `signoff run signoff/enkolo.toml` of this version
+(`make test`). signoff marks rows whose deck holds the schematic switch
+"met on the schematic", though the core in them is extracted. The schematic
+figures come from `make schematic`, which runs the same benches at the rows'
+corners with the schematic core. Corners are tt (1.2 V, 27 C), slow (ss,
+1.08 V, -40 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case
+passives). Each cell gives schematic / extracted.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| closed-loop gain | 3.94 to 4.06 | 3.989 | 3.990 | 3.978 |
-| settling error at 500 ns, 0.6 V step (mV) | 0.6 | 0.020 | 0.001 | 0.185 |
-| loop phase margin, worst state (deg) | 60 | 75.3 | 71.8 | 67.6 |
-| offset sigma, 40 samples (mV) | 2.5 | 0.21 | 0.19 | n/a |
-| bias error 5 us after 1.08 V, 1 us and 1 ms ramps (%) | 2 | 0.05, 0.24 | 0.02, 0.00 | 0.03, 0.87 |
-| input-referred noise at 85 C, estimate (uV rms) | 300 | 171 | 165 | 179 |
-| power (mW) | 0.15 | 0.112 | n/a | n/a |
-| own row: bias regulation loop phase margin (deg) | 60 | 82.0 | 80.4 | 83.2 |
-| transfer error over the readout sequence (mV) | 9 | 1.71 | 1.44 | 3.27 |
+| closed-loop gain | 3.94 to 4.06 | 3.989 / 3.989 | 3.990 / 3.991 | 3.978 / 3.978 |
+| settling error at 500 ns, 0.6 V step (mV) | 0.6 | 0.016 / 0.008 | 0.003 / 0.008 | 0.189 / 0.322 |
+| loop phase margin, worst state (deg) | 60 | 69.5 / 66.7 | 71.0 / 67.6 | 67.4 / 66.4 |
+| offset sigma, 40 samples (mV) | 2.5 | 0.27 / 0.25 | 0.25 / 0.23 | n/a |
+| bias error 5 us after 1.08 V, 1 us and 1 ms ramps (%) | 2 | 0.00, 0.37 / 0.00, 0.36 | 0.00, 0.00 / 0.00, 0.00 | 0.00, 0.71 / 0.00, 0.87 |
+| input-referred noise at 85 C, estimate (uV rms) | 300 | 171 / 169 | 165 / 164 | 180 / 179 |
+| power (mW) | 0.15 | 0.115 / 0.115 | n/a | n/a |
+| own row: bias regulation loop phase margin (deg) | 60 | 84.9 / 81.7 | 85.5 / 81.3 | 81.7 / 79.4 |
+| own row: replica density error, 0.3 V out (%) | -3 to 3 | -0.58 / -0.58 | +1.93 / +1.93 | -1.55 / -1.54 |
+| transfer error over the readout sequence (mV) | 9 | 1.72 / 1.65 | 1.45 / 1.38 | 3.28 / 3.28 |
 | model agreement at 500 ns (mV) | 0.2 | not built | not built | not built |
-| stretch: offset sigma (mV) | 1.2 | 0.21 | 0.19 | n/a |
-| stretch: settling error at 400 ns (mV) | 0.6 | 0.022 | 0.009 | 0.192 |
+| stretch: offset sigma (mV) | 1.2 | 0.27 / 0.25 | 0.25 / 0.23 | n/a |
+| stretch: settling error at 400 ns (mV) | 0.6 | 0.008 / 0.006 | 0.020 / 0.034 | 0.208 / 0.353 |
 
 The specification holds offset at tt and slow and power at tt alone, so the cells
 marked n/a are not run. The model's agreement row is not met because the model
 is not built yet.
 
-Other figures of the same run:
+The drawn core is judged on its own by `signoff run signoff/core.toml`, whose
+last line on this version is SIGNOFF PASS: no error in the kit's DRC, an LVS
+match, a loop phase margin of 66.7, 67.6 and 66.4 degrees at tt, slow and
+fast on the extracted core, and no violation of LU.b or the wide-metal
+spacing rules from our own script (enkolo/rules.py). The core is 106.0 um
+wide and 145.5 um high (core.area_um2 = 15417); the OTA strip within it is
+30.0 x 145.5 um and the bias block 66.0 x 100.2 um.
+
+![layout of core](doc/core_layout.png)
+
+Other figures of the same extracted run:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| amplify crossover at 0.3 / 0.6 / 0.9 V out (MHz) | 15.9 / 15.3 / 14.4 | 23.4 / 22.4 / 19.8 | 10.2 / 10.7 / 10.6 |
-| amplify phase margin at 0.3 / 0.6 / 0.9 V out (deg) | 93.3 / 93.6 / 93.9 | 77.9 / 81.6 / 88.3 | 92.4 / 91.8 / 91.4 |
-| reset crossover (MHz) and phase margin (deg) | 19.9, 75.3 | 30.8, 71.8 | 16.0, 67.6 |
-| dark cycle after a 0.5 V over-range cycle (mV) | 0.008 | 0.005 | 0.001 |
-| large-signal overshoot of the 0.6 V step (mV) | 93 | 136 | 0.1 |
-| lowest V(n1) during the step (V) | 0.15 | 0.05 | 0.30 |
-| tail current (uA) | 45.2 | 31.4 | 61.7 |
-| tracking-stack margin (mV) | 232 | 85 | 356 |
-| noise: reset sample / amplify / ADC kT/C (uV rms) | 155 / 90 / 19 | 148 / 89 / 19 | 162 / 95 / 19 |
+| amplify crossover at 0.3 / 0.6 / 0.9 V out (MHz) | 12.9 / 12.7 / 12.3 | 14.0 / 13.3 / 12.0 | 9.2 / 9.7 / 9.6 |
+| amplify phase margin at 0.3 / 0.6 / 0.9 V out (deg) | 88.6 / 88.1 / 87.7 | 90.4 / 90.6 / 91.0 | 88.8 / 88.0 / 87.6 |
+| reset crossover (MHz) and phase margin (deg) | 23.6, 66.7 | 26.1, 67.6 | 19.3, 66.4 |
+| dark cycle after a 0.5 V over-range cycle (mV) | 0.004 | 0.001 | 0.001 |
+| large-signal overshoot of the 0.6 V step (mV) | 102 | 140 | 0.2 |
+| lowest V(n1) during the step (V) | 0.14 | 0.05 | 0.31 |
+| vbp / vbpc / vtrack excursion during the step (mV) | 0.1 / 0.7 / 54 | 0.2 / 1.4 / 87 | 0.05 / 0.3 / 20 |
+| tail current (uA) | 45.2 | 31.3 | 61.7 |
+| tracking-stack margin (mV) | 231 | 71 | 366 |
+| replica density error at 0.3 / 0.6 / 0.9 V out (%) | -0.6 / -1.6 / -3.6 | +1.9 / +0.3 / -3.6 | -1.5 / -2.3 / -3.5 |
+| noise: reset sample / amplify / ADC kT/C (uV rms) | 154 / 88 / 19 | 149 / 85 / 19 | 161 / 94 / 19 |
 
 The noise row is an estimate: ngspice has no periodic noise analysis and its
 devices are silent in a transient, so the figure is summed from .noise in the
 reset and amplify states, with the double sample's weighting and the ADC's
 kT/C (enkolo/noise.py).
 
+The replica MT2 copies the driver M6 at a quarter of its width, and the
+replica bench holds their current densities within 3% with the output at
+0.3 V, the reset level, where the loop has its least margin. Toward 0.9 V
+M7's own drain conductance moves M6's current away from the replica by up
+to 3.6% at these corners and 8.2% at the fast_hot_low crossing
+(doc/crossings.rst, doc/design_review.rst R14).
+
 What is not done yet stands in signoff/pending and is printed by every CI run:
-the drawn and extracted core, the Python model and its agreement row, the
-1024-column estimate, the datasheet, the planted faults still missing, our own
-script for two of the kit's layout rules, and the rst/rst_b skew case of the
-design review.
+the Python model and its agreement row, the 1024-column estimate, the
+datasheet, the planted circuit fault that moves a figure of the model, and
+the rst/rst_b skew case of the design review.
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine, from the project's root.
-Each makes a Python environment in build/venv on its first run.
+Each makes a Python environment in build/venv on its first run and draws
+the core into build/gds/core.gds.
 
     make tt      # runs the column at the typical corner and prints its figures
     make test    # pytest, then signoff run on each configuration in signoff/
 
 CI runs `.ci/run`, which installs the Debian and Python packages it needs and
-then runs `make test`. `make thresholds` prints the threshold of the kit's
+then runs `make test`. `make layout` draws the core alone, `make picture`
+renders doc/core_layout.png from it, `make schematic` runs the benches on the
+schematic core, and `make thresholds` prints the threshold of the kit's
 low-voltage devices against length at each corner (doc/thresholds.rst).
 
-The project needs these tools, which are not installed by it: ngspice, the
-IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a
-`signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that everything that failed is on the list in signoff/pending, and that
-list is printed at the end of every CI run.
+The project needs these tools, which are not installed by it: ngspice, Magic,
+the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command.
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the list in
+signoff/pending, and that list is printed at the end of every CI run.
 
 ## Documents
 
@@ -123,3 +150,4 @@ list is printed at the end of every CI run.
 - doc/failures.rst: design failures met so far, with their causes and fixes
 - doc/thresholds.rst: the threshold sweep behind the headroom budget
 - doc/crossings.rst: the shortest benches at the crossings of the ranges (`make crossings`)
+- doc/layout.rst: the drawn core, its matching and the checks on it
