@@ -49,10 +49,10 @@ XCC1 nz1 out cap_cmim w=22.3u l=22.3u ; 0.75 pF, bottom plate on out
 * A second Miller branch joins only while rst is high. Its switch sits on the
 * output side, where it conducts at 0.3 V in reset, so Rz2 keeps its gate on
 * vtrack and the bias node sees no switching charge.
-XMZ2 n1 vtrack nz2 vss sg13_lv_nmos w=4u l=2u ; Rz2 near 14 kOhm at tt
-XCC2A nz2 nc2 cap_cmim w=20u l=20u ; 1.8 pF in three units, bottom plates on the switch
-XCC2B nz2 nc2 cap_cmim w=20u l=20u
-XCC2C nz2 nc2 cap_cmim w=20u l=20u
+XMZ2 n1 vtrack nz2 vss sg13_lv_nmos w=4.6u l=2u ; Rz2 near 12 kOhm at tt
+XCC2A nz2 nc2 cap_cmim w=23.1u l=23.1u ; 2.4 pF in three units, bottom plates on the switch
+XCC2B nz2 nc2 cap_cmim w=23.1u l=23.1u
+XCC2C nz2 nc2 cap_cmim w=23.1u l=23.1u
 XMS2 nc2 rst_slow out vss sg13_lv_nmos w=2u l=0.13u ; 0.5 to 1.5 kOhm at 0.3 V, small against Rz2
 
 * BRANCH SWITCH DRIVE

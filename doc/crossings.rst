@@ -23,7 +23,8 @@ crossings/enkolo.toml, outside CI. Mismatch is off.
    * - fast_slow_passives
      - ff, 1.32 V, 85 C, worst case
 
-Results of ``make crossings`` on the schematic (core and tgate not drawn):
+Results of ``make crossings`` on this version, with the extracted core
+(build/gds/core.gds, capacitance only) in the schematic column:
 
 .. list-table::
    :header-rows: 1
@@ -36,57 +37,81 @@ Results of ``make crossings`` on the schematic (core and tgate not drawn):
      - Bias error, 1 us ramp (%)
      - Tail current (uA)
      - Tracking-stack margin (mV)
+     - Replica density error, 0.3 V out (%)
+     - Replica density error, 0.9 V out (%)
    * - slow_hot
-     - 78.4
-     - 3.976
-     - 3.51
-     - -0.60
-     - 0.07
-     - 50.5
+     - 74.3
+     - 3.977
+     - 3.47
+     - -0.75
+     - 0.02
+     - 50.6
      - 7
+     - +2.18
+     - -5.07
    * - fast_cold
-     - 75.2
-     - 3.991
-     - 1.36
-     - 0.11
-     - 0.03
+     - 66.8
+     - 3.992
+     - 1.29
+     - -0.01
+     - 0.00
      - 39.9
-     - 460
+     - 445
+     - -1.99
+     - -4.66
    * - fast_hot_low
-     - 71.5
+     - 70.3
      - 3.957
-     - 6.08
-     - -1.08
-     - 0.02
+     - 6.05
+     - -1.33
+     - 0.00
      - 62.3
-     - 121
+     - 126
+     - -0.14
+     - -8.22
    * - slow_fast_passives
-     - 66.1
+     - 67.5
      - 3.988
-     - 1.88
-     - -0.12
-     - 0.02
-     - 40.1
-     - 47
+     - 1.80
+     - -0.17
+     - 0.00
+     - 40.0
+     - 35
+     - +2.99
+     - -2.66
    * - fast_slow_passives
-     - 68.1
+     - 69.6
      - 3.986
-     - 2.04
-     - -0.42
-     - 0.11
-     - 47.9
-     - 423
+     - 2.00
+     - -0.56
+     - 0.00
+     - 48.0
+     - 432
+     - -1.99
+     - -4.01
 
-Every row holds at every crossing, and the table is from the mended circuit.
-The first runs found two faults, both in doc/failures.rst:
+Every row holds at every crossing, and so does the own row on the replica's
+density at 0.3 V out; its worst is +2.99% at slow_fast_passives. With the
+output at 0.9 V the replica is off by up to -8.2% at fast_hot_low, because
+M7's own drain conductance moves I(M6) and MT2 can't follow it; that figure
+has no row (doc/design_review.rst R14).
+
+The reset state holds the least margin everywhere. An earlier version with
+Cc2 cut to 1.8 pF and Rz2 at 4.0 um gave 61.2 degrees at slow_fast_passives
+with the extracted core, where the constant-gm bias drives its highest
+current into the smallest capacitors; Cc2 is back at 2.4 pF with Rz2 at
+4.6 um (doc/failures.rst, "Cc2 trimmed too far").
+
+The tracking stack has 7 mV above MT1's saturation voltage at slow_hot, the
+tightest figure here. At fast_hot_low the gain is 3.957 and the transfer
+error 6.0 mV, the smallest margins of the rows. The driver's self-cascode is
+near the edge of saturation with 0.3 V at the output there.
+
+Before the core was drawn, the first schematic runs found two faults, both
+in doc/failures.rst:
 
 - The reset margin was 55.8 degrees at slow_fast_passives, where the bias
   current is high and Cc is low.
 - The tracking stack ran out of room at slow_hot and slow_fast_passives,
   where MT1 had 65 mV and 14 mV less across it than its saturation voltage.
-  MT3 now runs at a lower density, and the tightest margin is 7 mV at
-  slow_hot.
-
-At fast_hot_low the gain is 3.957 and the transfer error 6.1 mV, the
-smallest margins seen. The driver's self-cascode is near the edge of
-saturation with 0.3 V at the output there.
+  MT3 now runs at a lower density.

@@ -157,7 +157,7 @@ and R15. No limit was eased.
      - M7's gate bias moved into the bias block, and MT1 takes its current
        from XM37, one unit of M7 on M7's own gate, through a self-cascode
        NMOS mirror into MT1's low-density diode XM40. The corrected current
-       lowered Rz2, so Rz2 was narrowed from 5.9 to 4.0 um.
+       lowered Rz2, so Rz2 was narrowed from 5.9 to 4.6 um.
      - ``replica`` bench prints I(M6) / I(MT2) against the width ratio with
        the output at 0.3, 0.6 and 0.9 V, and the own row
        ``replica_density`` holds the 0.3 V figure within 3% at every corner
@@ -173,14 +173,17 @@ and R15. No limit was eased.
      - Low
      - Each part was shrunk until its own check moved: the vbp decoupling
        XM12 to 100 um2 (1.1 pF at tt), the follower-gate capacitor XC2 to 0.6 pF, the
-       vbpc capacitor XC3 to 0.15 pF, XR6 to 100 um, and Cc2 to three 20 um
-       units (1.8 pF). A capacitor on vtrack was tried and left out, because
+       vbpc capacitor XC3 to 0.15 pF and XR6 to 100 um. Cc2 was cut to
+       1.8 pF, but the extracted reset margin then fell to 61.2 degrees at
+       slow_fast_passives, so it stays at 2.4 pF, drawn as three 23.1 um
+       units that fit the OTA strip. A capacitor on vtrack was tried and left out, because
        0.34 pF only cut the 60 mV excursion of vtrack on a full-scale edge
-       (tt) to 42 mV. That excursion comes from Rz's channel charge as n1
+       (tt, schematic) to 42 mV. That excursion comes from Rz's channel charge as n1
        collapses, and settling holds its rows with it.
      - ``startup`` bench with the 1 us ramp, the own row
        ``bias_loop_stability`` (79.4 deg or more, extracted), the
        ``settling`` bench's printed vbp, vbpc and vtrack excursions, the
-       ``loop`` bench's reset state (66.4 deg or more, extracted), and
+       ``loop`` bench's reset state (68.9 deg or more at tt, slow and fast and
+       66.8 at the crossings, extracted), and
        ``make crossings``.
 

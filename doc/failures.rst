@@ -151,3 +151,15 @@ cells/bias.spice alone, no longer reached the netlist that the benches
 simulate, and the fault run stopped on a layout that did not match. The
 patch now makes the same slip in cells/bias.spice and layout/bias.tcl, and
 the fault rebuilds the layout.
+
+Cc2 trimmed too far
+-------------------
+
+Before the layout, Cc2 was cut from 2.4 to 1.8 pF with Rz2 at 4.0 um, which
+kept the schematic's reset margin at 64.4 degrees or more at the corners and
+crossings. With the core drawn and extracted, ``make crossings`` measured
+61.2 degrees at slow_fast_passives, where the constant-gm bias runs its
+highest current into the smallest capacitors. Cc2 is back at 2.4 pF, drawn
+as three 23.1 um units so that the OTA strip keeps its width, and Rz2 is
+4.6 um, which gave 69.2 degrees or more on the schematic at every corner and
+crossing (scratch sweep of Rz2 and Cc2 with the loop bench).

@@ -24,16 +24,16 @@ the column stay schematic.
      - Area (um2)
    * - ota
      - 30.00
-     - 145.47
-     - 4364
+     - 154.77
+     - 4643
    * - bias
      - 65.98
      - 100.16
      - 6609
    * - core
      - 105.98
-     - 145.47
-     - 15417
+     - 154.77
+     - 16403
 
 Sizes are read from the GDS of this version. The core's area is also the
 figure core.area_um2 of ``signoff run signoff/core.toml``.
@@ -49,7 +49,7 @@ Metal4 columns whose positions are a hand-written list. It stops with
 
 The OTA is a narrow strip, because a bank places many of them side by side
 and shares one bias block. From the bottom up it holds the reset branch's
-Cc2 (three 20 um units), Cc1, the NMOS row (Rz1 and Rz2, the driver M6 and
+Cc2 (three 23.1 um units), Cc1, the NMOS row (Rz1 and Rz2, the driver M6 and
 its cascode, the mirror, the reset-branch switch and its drive), the load
 M7, the two rows of the input pair and the row of tail segments. The bias
 block sits to its left with a 10 um gap, raised so that the replica MT2 is

@@ -3,7 +3,7 @@ load ota
 catch {cellname delete (UNNAMED)} ;# keeps writeall quiet
 
 # Start from an empty cell
-box values -10 -10 50 200
+box values -10 -20 50 200
 select area
 delete
 select clear
@@ -107,7 +107,7 @@ set pmos {guard 1 conn_gates 1 viasrc 0 viadrn 0}
 set single {guard 1 viasrc 0 viadrn 0}
 
 # CAPACITORS
-device cc2 cap_cmim 18.9 32.7 {w 20 l 20 ny 3}
+device cc2 cap_cmim 17.35 28.05 {w 23.1 l 23.1 ny 3}
 device cc1 cap_cmim 17.75 78.75 {w 22.3 l 22.3}
 
 # Top plate feed through a Metal5 island
@@ -118,11 +118,11 @@ proc top_plate_feed {x y plate} {
     via via4 $x [expr {$y - 1.75}]
 }
 top_plate_feed 2.8 78.75 7.2
-top_plate_feed 4.0 32.7 9.5
+top_plate_feed 4.0 28.05 9.5
 
 # Bottom plates are tapped on tabs, because Via4 must stay 0.81 um from a MIM.
-rect m5 5.4 54.5 8.3 55.5
-via via4 5.8 55.0
+rect m5 5.4 65.0 6.2 66.5
+via via4 5.8 66.0
 rect m5 24.0 90.5 25.0 92.0
 via via4 24.5 91.6
 via via3 24.5 91.6
@@ -130,17 +130,17 @@ via m4 24.5 91.6 0.4 0.4
 
 trunk m4 2.8 76.85 97.19
 wire m4 97.0 1.28 2.99 0.38
-trunk m4 4.0 30.8 97.19
+trunk m4 4.0 26.15 97.19
 wire m4 97.0 3.81 5.72 0.38
-trunk m4 5.8 54.85 93.19
+trunk m4 5.8 65.85 93.19
 wire m4 93.0 5.61 27.245 0.38
 trunk m4 27.055 92.81 96.19
 
 # RZ DEVICES
 device xmz1 sg13_lv_nmos 2.66 96.52 [list {*}$nmos w 3.3 l 2 nf 1]
-device xmz2 sg13_lv_nmos 6.72 96.17 [list {*}$nmos w 4 l 2 nf 1]
+device xmz2 sg13_lv_nmos 6.72 95.87 [list {*}$nmos w 4.6 l 2 nf 1]
 strap xmz1 1 2 -1.02 1.06 1.4 {1}
-strap xmz2 1 2 -0.67 1.06 1.4 {1}
+strap xmz2 1 2 -0.37 1.06 1.4 {1}
 wire m2 95.5 3.7 10.09
 stack 1.47 97.0 1 4
 stack 5.53 97.0 1 4

@@ -63,30 +63,34 @@ passives). Each cell gives schematic / extracted.
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
 | closed-loop gain | 3.94 to 4.06 | 3.989 / 3.989 | 3.990 / 3.991 | 3.978 / 3.978 |
-| settling error at 500 ns, 0.6 V step (mV) | 0.6 | 0.016 / 0.008 | 0.003 / 0.008 | 0.189 / 0.322 |
-| loop phase margin, worst state (deg) | 60 | 69.5 / 66.7 | 71.0 / 67.6 | 67.4 / 66.4 |
-| offset sigma, 40 samples (mV) | 2.5 | 0.27 / 0.25 | 0.25 / 0.23 | n/a |
+| settling error at 500 ns, 0.6 V step (mV) | 0.6 | 0.016 / 0.007 | 0.004 / 0.009 | 0.189 / 0.323 |
+| loop phase margin, worst state (deg) | 60 | 72.4 / 69.9 | 76.4 / 73.4 | 69.6 / 68.9 |
+| offset sigma, 40 samples (mV) | 2.5 | 0.27 / 0.19 | 0.25 / 0.16 | n/a |
 | bias error 5 us after 1.08 V, 1 us and 1 ms ramps (%) | 2 | 0.00, 0.37 / 0.00, 0.36 | 0.00, 0.00 / 0.00, 0.00 | 0.00, 0.71 / 0.00, 0.87 |
-| input-referred noise at 85 C, estimate (uV rms) | 300 | 171 / 169 | 165 / 164 | 180 / 179 |
+| input-referred noise at 85 C, estimate (uV rms) | 300 | 169 / 168 | 163 / 162 | 179 / 177 |
 | power (mW) | 0.15 | 0.115 / 0.115 | n/a | n/a |
 | own row: bias regulation loop phase margin (deg) | 60 | 84.9 / 81.7 | 85.5 / 81.3 | 81.7 / 79.4 |
 | own row: replica density error, 0.3 V out (%) | -3 to 3 | -0.58 / -0.58 | +1.93 / +1.93 | -1.55 / -1.54 |
-| transfer error over the readout sequence (mV) | 9 | 1.72 / 1.65 | 1.45 / 1.38 | 3.28 / 3.28 |
+| transfer error over the readout sequence (mV) | 9 | 1.72 / 1.65 | 1.44 / 1.38 | 3.28 / 3.28 |
 | model agreement at 500 ns (mV) | 0.2 | not built | not built | not built |
-| stretch: offset sigma (mV) | 1.2 | 0.27 / 0.25 | 0.25 / 0.23 | n/a |
-| stretch: settling error at 400 ns (mV) | 0.6 | 0.008 / 0.006 | 0.020 / 0.034 | 0.208 / 0.353 |
+| stretch: offset sigma (mV) | 1.2 | 0.27 / 0.19 | 0.25 / 0.16 | n/a |
+| stretch: settling error at 400 ns (mV) | 0.6 | 0.006 / 0.008 | 0.022 / 0.037 | 0.209 / 0.355 |
 
 The specification holds offset at tt and slow and power at tt alone, so the cells
-marked n/a are not run. The model's agreement row is not met because the model
+marked n/a are not run. A sigma from 40 samples has a standard error of about
+11%, which accounts for much of the gap between the two offset columns: with
+200 samples at tt (`signoff sim signoff/enkolo.toml offset --corner tt --samples
+200`, with and without `--schematic`) the sigma is 0.23 mV on the schematic
+and 0.20 mV extracted. The model's agreement row is not met because the model
 is not built yet.
 
 The drawn core is judged on its own by `signoff run signoff/core.toml`, whose
 last line on this version is SIGNOFF PASS: no error in the kit's DRC, an LVS
-match, a loop phase margin of 66.7, 67.6 and 66.4 degrees at tt, slow and
+match, a loop phase margin of 69.9, 73.4 and 68.9 degrees at tt, slow and
 fast on the extracted core, and no violation of LU.b or the wide-metal
 spacing rules from our own script (enkolo/rules.py). The core is 106.0 um
-wide and 145.5 um high (core.area_um2 = 15417); the OTA strip within it is
-30.0 x 145.5 um and the bias block 66.0 x 100.2 um.
+wide and 154.8 um high (core.area_um2 = 16403); the OTA strip within it is
+30.0 x 154.8 um and the bias block 66.0 x 100.2 um.
 
 ![layout of core](doc/core_layout.png)
 
@@ -94,17 +98,17 @@ Other figures of the same extracted run:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| amplify crossover at 0.3 / 0.6 / 0.9 V out (MHz) | 12.9 / 12.7 / 12.3 | 14.0 / 13.3 / 12.0 | 9.2 / 9.7 / 9.6 |
-| amplify phase margin at 0.3 / 0.6 / 0.9 V out (deg) | 88.6 / 88.1 / 87.7 | 90.4 / 90.6 / 91.0 | 88.8 / 88.0 / 87.6 |
-| reset crossover (MHz) and phase margin (deg) | 23.6, 66.7 | 26.1, 67.6 | 19.3, 66.4 |
-| dark cycle after a 0.5 V over-range cycle (mV) | 0.004 | 0.001 | 0.001 |
-| large-signal overshoot of the 0.6 V step (mV) | 102 | 140 | 0.2 |
+| amplify crossover at 0.3 / 0.6 / 0.9 V out (MHz) | 12.8 / 12.6 / 12.2 | 13.9 / 13.2 / 11.9 | 9.2 / 9.7 / 9.6 |
+| amplify phase margin at 0.3 / 0.6 / 0.9 V out (deg) | 88.0 / 87.6 / 87.2 | 89.8 / 90.0 / 90.4 | 88.4 / 87.5 / 87.2 |
+| reset crossover (MHz) and phase margin (deg) | 19.9, 69.9 | 21.8, 73.4 | 16.5, 68.9 |
+| dark cycle after a 0.5 V over-range cycle (mV) | 0.009 | 0.002 | 0.023 |
+| large-signal overshoot of the 0.6 V step (mV) | 104 | 142 | 0.4 |
 | lowest V(n1) during the step (V) | 0.14 | 0.05 | 0.31 |
-| vbp / vbpc / vtrack excursion during the step (mV) | 0.1 / 0.7 / 54 | 0.2 / 1.4 / 87 | 0.05 / 0.3 / 20 |
+| vbp / vbpc / vtrack excursion during the step (mV) | 0.1 / 0.7 / 57 | 0.2 / 1.4 / 92 | 0.05 / 0.3 / 22 |
 | tail current (uA) | 45.2 | 31.3 | 61.7 |
 | tracking-stack margin (mV) | 231 | 71 | 366 |
 | replica density error at 0.3 / 0.6 / 0.9 V out (%) | -0.6 / -1.6 / -3.6 | +1.9 / +0.3 / -3.6 | -1.5 / -2.3 / -3.5 |
-| noise: reset sample / amplify / ADC kT/C (uV rms) | 154 / 88 / 19 | 149 / 85 / 19 | 161 / 94 / 19 |
+| noise: reset sample / amplify / ADC kT/C (uV rms) | 152 / 88 / 19 | 147 / 85 / 19 | 160 / 94 / 19 |
 
 The noise row is an estimate: ngspice has no periodic noise analysis and its
 devices are silent in a transient, so the figure is summed from .noise in the
