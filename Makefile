@@ -5,7 +5,7 @@ MODELS := $(KIT)/models
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup layout picture pytest signoff test tt schematic thresholds crossings clean
+.PHONY: all setup layout picture pytest signoff test tt schematic thresholds crossings tracking bank datasheet clean
 
 all: test
 
@@ -54,8 +54,28 @@ test: pytest signoff
 	@cat signoff/pending
 
 # THE COLUMN AT THE TYPICAL CORNER
+# each bench with a row once at tt, then one table of the rows from the logs in build/tt.
+# Each run has its own --out folder there, so it never shares a folder with another
+# target's run of the same bench. signoff sim also exits 1 when a row is missed, so the
+# table is printed first and the failed runs are named after it.
+TT_BENCHES := gain settling loop offset startup noise power column replica bias_loop model
+
 tt: setup layout
-	signoff sim signoff/enkolo.toml column --corner tt
+	@rm -rf build/tt; mkdir -p build/tt
+	@failed=""; logs=""; \
+	for bench in $(TT_BENCHES); do \
+	  case $$bench in startup) ramps="1u 1m";; *) ramps=none;; esac; \
+	  for ramp in $$ramps; do \
+	    case $$ramp in none) run=$$bench; extra="";; *) run=$$bench.$$ramp; extra="--at tramp=$$ramp";; esac; \
+	    echo "== signoff sim $$run"; \
+	    signoff sim signoff/enkolo.toml $$bench --corner tt --out build/tt/$$run $$extra \
+	      > build/tt/$$run.log 2>&1 || failed="$$failed $$run"; \
+	    logs="$$logs build/tt/$$run.log"; \
+	  done; \
+	done; \
+	echo; python3 -m enkolo.summary $$logs; summarized=$$?; \
+	test -z "$$failed" || echo "signoff sim exited non-zero for:$$failed (logs in build/tt)" >&2; \
+	test $$summarized = 0 && test -z "$$failed"
 
 # THE SCHEMATIC CORE
 # each bench with a row, at the row's corners, on the schematic core
@@ -113,6 +133,62 @@ crossings: setup layout
 	  done; \
 	done; \
 	test $$missed = 0
+
+# THE 1024-COLUMN BANK
+# each run gets its own --out folder under build/bank, because signoff refuses a
+# folder that another run of the same bench is using
+# TRACKING
+# the model bench at every corner and crossing, once as built and once with the
+# Rz gates held at the tt level of vtrack, outside CI
+TRACKING_CORNERS := tt slow fast $(CROSSINGS)
+
+tracking: setup layout
+	@mkdir -p build/tracking
+	signoff sim crossings/enkolo.toml model --corner tt --out build/tracking/on.tt > build/tracking/on.tt.log 2>&1 || true
+	@held=$$(grep -o "vtrack_090_v = [0-9.]*" build/tracking/on.tt/spec/model/tt/command.log | cut -d' ' -f3); \
+	test -n "$$held" || { echo "no vtrack level from the tt run"; exit 1; }; \
+	echo "vtrack held at $$held V"; \
+	for corner in $(TRACKING_CORNERS); do \
+	  test $$corner = tt || signoff sim crossings/enkolo.toml model --corner $$corner \
+	    --out build/tracking/on.$$corner > build/tracking/on.$$corner.log 2>&1 & \
+	  signoff sim crossings/enkolo.toml model --corner $$corner --at vtrack_forced=$$held \
+	    --out build/tracking/off.$$corner > build/tracking/off.$$corner.log 2>&1 & \
+	done; \
+	wait
+	python3 -m enkolo.tracking build/tracking > build/tracking/tracking.csv
+	@cat build/tracking/tracking.csv
+
+bank: setup layout
+	@mkdir -p build/bank
+	@for run in offset model "noise --at temp=27,85"; do \
+	  set -- $$run; \
+	  echo "== signoff sim $$run --corner tt"; \
+	  signoff sim signoff/enkolo.toml $$run --corner tt --out build/bank/$$1 \
+	    > build/bank/$$1.log 2>&1 || { tail -20 build/bank/$$1.log; exit 1; }; \
+	done
+	python3 -m enkolo.bank
+
+# THE DATASHEET'S CURVES
+# one run per bench and corner under build/datasheet, one at a time. signoff sim
+# also exits 1 when a row is missed, and the curves of such a run are still wanted,
+# so the failed runs are named and the plot script checks every file it reads.
+# build/tracking/tracking.csv comes from another target.
+DATASHEET_BENCHES := loop noise startup model
+DATASHEET_CORNERS := tt slow fast
+
+datasheet: setup layout
+	@mkdir -p build/datasheet
+	@failed=""; \
+	for bench in $(DATASHEET_BENCHES); do \
+	  case $$bench in startup) extra="--at tramp=1u";; *) extra="";; esac; \
+	  for corner in $(DATASHEET_CORNERS); do \
+	    echo "== signoff sim $$bench --corner $$corner"; \
+	    signoff sim signoff/enkolo.toml $$bench --corner $$corner --out build/datasheet/$$bench.$$corner $$extra \
+	      > build/datasheet/$$bench.$$corner.log 2>&1 || failed="$$failed $$bench.$$corner"; \
+	  done; \
+	done; \
+	test -z "$$failed" || echo "signoff sim exited non-zero for:$$failed (logs in build/datasheet)" >&2
+	python3 doc/plot_datasheet.py --runs build/datasheet --tracking build/tracking/tracking.csv
 
 clean:
 	rm -rf build spec

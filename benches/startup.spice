@@ -54,6 +54,9 @@ let tail = @tail@
 let tail_reference = @tail_reference@
 let vtrack = v(xcolumn.xcore.vtrack)
 let vtrack_reference = v(xreference.xcore.vtrack)
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt v(vdd) tail vtrack
 meas tran supply_at_reading find v(vdd) at=$&reading
 meas tran tail_reading find tail at=$&reading
 meas tran tail_settled find tail at=$&settled

@@ -67,8 +67,10 @@ and R15. No limit was eased.
      - Medium
      - Settling runs at reltol 1e-5 with vntol 1 uV and a 0.5 ns maximum
        step, checked once by halving the step.
-     - ``settling`` bench prints step_check_uv. The model bench is not built
-       yet and stands in signoff/pending.
+     - ``settling`` bench prints step_check_uv. The ``model`` bench prints
+       the model's and the transistors' settling error at 250 and 500 ns at
+       every corner, and the locked row model_agreement holds the 500 ns
+       difference (0.008 mV at tt, slow and fast, extracted core).
    * - R7
      - The noise budget left out the switch's kT/C and the reset state.
      - Medium
@@ -126,7 +128,8 @@ and R15. No limit was eased.
      - Low
      - Already counted by the bench: the reset-state noise is taken between
        inn and inp, so the untracked part of the inp sample carries its full
-       weight. The model must carry it the same way.
+       weight. The model carries it the same way (enkolo/model.py,
+       readout_noise).
      - ``noise`` bench (noise_reset_uv, noise_reference_uv) at every corner.
    * - R13
      - The replica's charge cancellation depends on rst and rst_b being

@@ -163,3 +163,53 @@ highest current into the smallest capacitors. Cc2 is back at 2.4 pF, drawn
 as three 23.1 um units so that the OTA strip keeps its width, and Rz2 is
 4.6 um, which gave 69.2 degrees or more on the schematic at every corner and
 crossing (scratch sweep of Rz2 and Cc2 with the loop bench).
+
+A measure read as an ngspice error
+----------------------------------
+
+The model bench stopped on its first settling run, because enkolo/spice.py
+took any line that began with "error" for an ngspice error, and the deck
+prints error_400ns_mv. Only a whole word "error" counts now.
+
+The model's loop fitted to the wrong response
+---------------------------------------------
+
+The first fit matched the OTA's open-loop response with inp held at AC
+ground. Its loop then had 71 degrees of margin at tt against the
+transistors' 87, because in the column inp rides on Cp and follows inn by
+13% through the pair's gate-to-tail capacitance. The elements are now
+fitted to the loop gain of the loop bench, with the Miller capacitor held at
+its own measured value, and inp's share is a parameter of the model.
+
+The inputs' leakage from operating-point currents
+-------------------------------------------------
+
+The first model took the leakage into inn and inp from the currents into
+each port at the operating point. At fast the two are about 0.3 nA each and
+nearly cancel, and the model's held output drifted at -0.18 mV/us where the
+transistors drift at +0.13 mV/us, which put 0.5 mV on its settling error.
+The bench now measures the drift of a column held in amplify with 0.9 V out
+and gives the model the current on inn that makes it.
+
+The model settles late at fast
+------------------------------
+
+The model's own row on the settling time, within 10% of the transistors',
+is met at tt and slow and missed at fast (+13.7%). The transistors' last
+100 mV at fast close with a time constant near 8 ns, half of what the fitted
+loop's crossover gives, and the model's n1 recovers about 5 ns early. These
+were tried, each at the three corners:
+
+- a square-law driver and a tanh first stage (+132% at fast, most of it
+  from the leakage above)
+- M6's current against V(n1) from the large step (+30%)
+- the first stage's measured current with n1 held, its sinking limit near
+  ground, inp's coupling through the tail and Rz against its source level
+  (+30%)
+- the inputs' drift from a held output (+13.7%)
+- gm1 held at the measured stage's own slope, so that the pair saturates
+  where it does on the bench, gave +6.8% at fast but -10.4% at slow, with a
+  loop 6% faster than the transistors'; it was not kept
+
+The row stays in signoff/pending with the figure of the version that is
+kept.

@@ -35,17 +35,23 @@ def column(folder):
     print(f"transfer_error_mv = {magnitude * 1e3:.4f}")
 
 
+def loop_gain(folder, state):
+    """Frequency and loop gain of one state from the loop deck's two injections."""
+    frequency, voltages = read_table(folder / f"loop_{state}_v.txt")
+    current_frequency, currents = read_table(folder / f"loop_{state}_i.txt")
+    if frequency.shape != current_frequency.shape or np.any(frequency != current_frequency):
+        raise BenchError(f"loop_{state}: the two injections are on different grids")
+    try:
+        gain = loop.tian_loop_gain(voltages["v_driver"], voltages["v_load"], currents["i_load"])
+    except KeyError as error:
+        raise BenchError(f"loop_{state}: vector {error} missing") from None
+    return frequency, gain
+
+
 def loop_margins(folder):
     margins = {}
     for state in LOOP_STATES:
-        frequency, voltages = read_table(folder / f"loop_{state}_v.txt")
-        current_frequency, currents = read_table(folder / f"loop_{state}_i.txt")
-        if frequency.shape != current_frequency.shape or np.any(frequency != current_frequency):
-            raise BenchError(f"loop_{state}: the two injections are on different grids")
-        try:
-            gain = loop.tian_loop_gain(voltages["v_driver"], voltages["v_load"], currents["i_load"])
-        except KeyError as error:
-            raise BenchError(f"loop_{state}: vector {error} missing") from None
+        frequency, gain = loop_gain(folder, state)
         margin, crossover = loop.phase_margin(frequency, gain)
         margins[state] = margin
         print(f"dc_loop_gain_{state}_db = {20 * math.log10(abs(gain[0])):.2f}")
@@ -56,7 +62,8 @@ def loop_margins(folder):
     print(f"phase_margin_deg = {margins[worst_state]:.2f}")
 
 
-def noise_sum(folder):
+def noise_parts(folder):
+    """The parts of the read noise from a noise run's spectra, with its temperature."""
     values = read_figures(folder / "run.log", ["read_delay_s", "noise_temp_c", "adc_cap_f", "column_gain"])
     spectra = {}
     for name in ("reset", "reference", "amplify"):
@@ -74,6 +81,11 @@ def noise_sum(folder):
         temp_c=values["noise_temp_c"], adc_cap=values["adc_cap_f"],
         reference_density=spectra["reference"][1],
     )
+    return dict(parts, temp_c=values["noise_temp_c"])
+
+
+def noise_sum(folder):
+    parts = noise_parts(folder)
     for name in ("slow", "reset", "amplify", "cds", "reference", "adc"):
         print(f"noise_{name}_uv = {parts[name] * 1e6:.2f}")
     print(f"noise_uv = {parts['total'] * 1e6:.2f}")

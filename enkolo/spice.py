@@ -82,7 +82,7 @@ def run_ngspice(folder, name, deck):
     run = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / f"{name}.log").write_text(log)
-    if run.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
+    if run.returncode != 0 or re.search(r"^\s*error\b", log, re.IGNORECASE | re.MULTILINE):
         raise BenchError(f"ngspice failed; see {name}.log")
     return log
 

@@ -1,0 +1,499 @@
+enkolo column amplifier
+=======================
+
+enkolo is the column amplifier of a CMOS image-sensor readout on IHP SG13G2.
+In reset it samples a pixel's reset level on Cs (4 x 200 fF), and in amplify
+it moves the charge of the pixel's signal step onto Cf (200 fF), so the
+output is vcm plus four times the difference of the two levels. The
+amplifier is a two-stage Miller OTA. Its nulling resistor Rz is a triode
+NMOS biased so that its on-resistance tracks 1/gm of the output driver M6,
+which keeps the compensation zero in place over process, supply and
+temperature. The column drives the 1 pF sampling capacitor of an ADC and
+settles to 0.1% of a 0.6 V output step within 500 ns.
+
+Block diagram
+-------------
+
+::
+
+                      rst / rst_b
+                    +--[ S_rst ]--+
+                    |             |
+                    +-----||------+          Cf = 1 x 200 fF
+                    |     Cf      |
+    pix ----||------+ inn         |
+            Cs      |  +-------+  |
+      4 x 200 fF    +--|-      |  |
+                       |  core |--+------ out ---> ADC, 1 pF
+    vcm --[ S_cm ]--+--|+      |
+                    |  +-------+
+                   === Cp = 5 x 200 fF
+
+core holds the OTA and its bias. S_cm and Cp copy S_rst and Cs + Cf on the
+non-inverting input, so the charge of the reset switch and the gate leakage
+of the input devices reach both inputs alike.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Use
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V supply and ground
+   * - pix
+     - input
+     - column line from the pixel, through Cs
+   * - vcm
+     - input
+     - 0.3 V common-mode reference, also the output's reset level
+   * - rst
+     - input
+     - reset phase, high in reset
+   * - rst_b
+     - input
+     - complement of rst, aligned with it (see Open items)
+   * - out
+     - output
+     - to the ADC's sampling capacitor
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 85 C
+   * - Output range
+     - 0.3 to 0.9 V
+   * - Load
+     - 1 pF (ADC sampling capacitor)
+   * - Gain
+     - Cs / Cf = 4
+   * - Read time
+     - 500 ns after amplify begins
+
+We judge the column at three corners. Mismatch is off except in the offset
+rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Supply (V)
+     - Temperature (C)
+     - Passives
+   * - tt
+     - tt
+     - 1.2
+     - 27
+     - typical
+   * - slow
+     - ss
+     - 1.08
+     - -40
+     - worst case
+   * - fast
+     - ff
+     - 1.32
+     - 85
+     - best case
+
+Runs
+----
+
+Every figure below is marked with its source, and each source is one run of
+this version:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Run
+     - What is simulated
+   * - extracted
+     - ``signoff run signoff/enkolo.toml`` (``make test``)
+     - the core extracted from its layout (capacitance only) inside the
+       schematic column, with schematic switches, capacitors and bench pixel
+   * - schematic
+     - ``make schematic``
+     - the same benches at the same corners with the schematic core
+   * - model
+     - ``signoff run signoff/enkolo.toml`` (its model bench)
+     - the Python model of the column, fitted to block runs of the
+       extracted core at each corner
+   * - core
+     - ``signoff run signoff/core.toml``
+     - DRC, LVS, extraction and our own rule script on the drawn core
+   * - crossings
+     - ``make crossings``
+     - the extracted core at five further crossings of the ranges
+   * - bank
+     - ``make bank``
+     - the extracted core at tt, drawn into a bank of 1024 columns
+   * - curves
+     - ``make datasheet``
+     - the extracted core, for the plots under Curves
+
+Results
+-------
+
+A limit of the specification that is not held at a corner is marked "not
+run". Offset is held at tt and slow and power at tt alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Source
+     - tt
+     - slow
+     - fast
+   * - Closed-loop gain
+     - 3.94 to 4.06
+     - schematic
+     - 3.989
+     - 3.990
+     - 3.978
+   * -
+     -
+     - extracted
+     - 3.989
+     - 3.991
+     - 3.978
+   * -
+     -
+     - model
+     - 3.986
+     - 3.980
+     - 3.979
+   * - Settling error 500 ns after amplify begins, 0.6 V output step (mV)
+     - at most 0.6
+     - schematic
+     - 0.016
+     - 0.004
+     - 0.189
+   * -
+     -
+     - extracted
+     - 0.007
+     - 0.009
+     - 0.323
+   * -
+     -
+     - model
+     - 0.015
+     - 0.001
+     - 0.331
+   * - Model settling error against the transistors', 500 ns (mV)
+     - at most 0.2
+     - model
+     - 0.008
+     - 0.008
+     - 0.008
+   * - Own row: model's time to 0.6 mV against the transistors' (%)
+     - -10 to 10
+     - model
+     - -6.3
+     - -7.4
+     - +13.7 (missed)
+   * - Loop phase margin, worst state (deg)
+     - at least 60
+     - schematic
+     - 72.4
+     - 76.4
+     - 69.6
+   * -
+     -
+     - extracted
+     - 69.9
+     - 73.4
+     - 68.9
+   * - Offset sigma, 40 samples (mV)
+     - at most 2.5
+     - schematic
+     - 0.27
+     - 0.25
+     - not run
+   * -
+     -
+     - extracted
+     - 0.19
+     - 0.16
+     - not run
+   * - Bias error 5 us after vdd crosses 1.08 V, 1 us and 1 ms ramps (%)
+     - at most 2
+     - schematic
+     - 0.00, 0.37
+     - 0.00, 0.00
+     - 0.00, 0.71
+   * -
+     -
+     - extracted
+     - 0.00, 0.36
+     - 0.00, 0.00
+     - 0.00, 0.87
+   * - Input-referred noise at 85 C, estimate (uV rms)
+     - at most 300
+     - schematic
+     - 169
+     - 163
+     - 179
+   * -
+     -
+     - extracted
+     - 168
+     - 162
+     - 177
+   * - Power (mW)
+     - at most 0.15
+     - schematic
+     - 0.115
+     - not run
+     - not run
+   * -
+     -
+     - extracted
+     - 0.115
+     - not run
+     - not run
+   * - Transfer error over a readout sequence (mV)
+     - at most 9
+     - schematic
+     - 1.72
+     - 1.44
+     - 3.28
+   * -
+     -
+     - extracted
+     - 1.65
+     - 1.38
+     - 3.28
+   * - Bias regulation loop phase margin (deg)
+     - at least 60
+     - schematic
+     - 84.9
+     - 85.5
+     - 81.7
+   * -
+     -
+     - extracted
+     - 81.7
+     - 81.3
+     - 79.4
+   * - Replica density error, 0.3 V out (%)
+     - -3 to 3
+     - schematic
+     - -0.58
+     - +1.93
+     - -1.55
+   * -
+     -
+     - extracted
+     - -0.58
+     - +1.93
+     - -1.54
+
+The transfer error is the worst output error over a pixel sequence through
+reset, sample and amplify, against four times the pixel step. The last two
+rows are our own. The first holds the bias block's regulation loop, loaded by
+the OTA, and the second holds the current density of the tracking replica
+MT2 against M6. Every measured row is met on both the schematic and the
+extracted core, and the model's agreement row is met at every corner.
+
+The noise figure is an estimate. ngspice has no periodic noise analysis, so
+the figure is summed from .noise in the reset and amplify states, with the
+weighting of the double sample and the ADC's kT/C.
+
+Stretch goals
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Goal
+     - Source
+     - tt
+     - slow
+     - fast
+   * - Offset sigma, 40 samples (mV)
+     - at most 1.2
+     - schematic
+     - 0.27
+     - 0.25
+     - not run
+   * -
+     -
+     - extracted
+     - 0.19
+     - 0.16
+     - not run
+   * - Settling error 400 ns after amplify begins (mV)
+     - at most 0.6
+     - schematic
+     - 0.006
+     - 0.022
+     - 0.209
+   * -
+     -
+     - extracted
+     - 0.008
+     - 0.037
+     - 0.355
+
+Both stretch goals are met.
+
+Other figures
+~~~~~~~~~~~~~
+
+These come from the extracted run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Amplify crossover, 0.9 V out (MHz)
+     - 12.2
+     - 11.9
+     - 9.6
+   * - Amplify phase margin, 0.9 V out (deg)
+     - 87.2
+     - 90.4
+     - 87.2
+   * - Reset crossover (MHz)
+     - 19.9
+     - 21.8
+     - 16.5
+   * - Tail current (uA)
+     - 45.2
+     - 31.3
+     - 61.7
+   * - Large-signal overshoot of the 0.6 V step (mV)
+     - 104
+     - 142
+     - 0.4
+   * - Dark cycle after a 0.5 V over-range cycle (mV)
+     - 0.009
+     - 0.002
+     - 0.023
+   * - Noise parts: reset sample / amplify / ADC kT/C (uV rms)
+     - 152 / 88 / 19
+     - 147 / 85 / 19
+     - 160 / 94 / 19
+
+At the five crossings of ``make crossings`` (slow MOS with hot or fast
+passives, fast MOS with cold, low supply or slow passives) every row holds
+on the extracted core. The smallest margins there are a phase margin of 66.8
+degrees at fast_cold, a gain of 3.957 and a transfer error of 6.05 mV at
+fast_hot_low, and 7 mV of tracking-stack headroom at slow_hot.
+
+``make bank`` draws 1024 columns at tt from the extracted offset, gain and
+noise runs. The 40 offset samples have a mean of -0.296 mV and a sigma of
+0.187 mV, the gain has a relative sigma of 0.096%, and the temporal noise is
+152 uV rms at 27 C and 168 uV rms at 85 C, all referred to the input.
+
+Layout
+~~~~~~
+
+The core is 106.0 x 154.8 um (16403 um2), with the OTA as a 30.0 um wide
+strip beside the bias block. The core run ends in SIGNOFF PASS: the kit's
+DRC is clean, LVS matches and our own LU.b and wide-metal checks find no
+violation.
+
+.. image:: core_layout.png
+   :width: 400
+   :alt: layout of the core
+
+Curves
+------
+
+The curves are drawn by ``make datasheet`` on this version. It runs the
+loop, noise, start-up and model benches at tt, slow and fast into
+build/datasheet, and then ``doc/plot_datasheet.py`` reads those runs and the
+tracking table build/tracking/tracking.csv.
+
+.. image:: ds_tracking.png
+   :alt: zero and second pole over crossover, and phase margin, with and without tracking
+
+The compensation zero and the second pole over the crossover frequency, and
+the loop's phase margin in amplify with 0.9 V out, from the model's fit at
+the three corners and the five crossings (``make tracking``,
+doc/tracking.rst). With tracking the margin stays between 87 and 97
+degrees. With the Rz gates held at vtrack's tt level by the bench it falls
+to 45 degrees at slow and 34 at slow_fast_passives, where the zero drops far
+below the crossover.
+
+.. image:: ds_loop_gain.png
+   :alt: loop gain magnitude and phase in amplify and reset at tt, slow and fast
+
+Loop gain of the column (extracted) by double injection, in amplify with the
+output at 0.9 V and in reset. The reset state, with Cc2 and Rz2 switched in,
+holds the least margin at every corner.
+
+.. image:: ds_noise.png
+   :alt: parts of the input-referred noise at tt, slow and fast
+
+Parts of the input-referred noise estimate at 85 C (extracted). The sample
+frozen at the end of reset dominates. The correlated part is subtracted
+from the sum, because the two samples are correlated above 1 / (2 pi dt),
+with dt the delay from the fall of rst to the read.
+
+.. image:: ds_startup.png
+   :alt: supply and tail current during a 1 us supply ramp
+
+Supply and tail current of the column (extracted) for a 1 us ramp. The dots
+mark the reading 5 us after vdd crosses 1.08 V, where the bias row is
+judged. The tail current overshoots to about twice its final value as the
+ramp ends and is within 2% of it 2 us after the ramp starts.
+
+.. image:: ds_step.png
+   :alt: output step of the transistors and the model at tt, slow and fast
+
+The 0.6 V output step from the start of amplify, transistors (extracted)
+against the model, with their difference below on a log scale. The model's
+settling error at 500 ns is within 0.008 mV of the transistors' at every
+corner. It reaches 0.6 mV of its final value 6 to 7% early at tt and slow
+and 14% late at fast, where the transistors close their last 100 mV faster
+than the fitted loop's crossover allows. The final levels differ by about
+1 mV, mostly the model's closed-loop gain.
+
+.. image:: ds_linearity.png
+   :alt: static deviation of the output from the end-point line
+
+Static deviation of the output from the line through its values at 0.3 and
+0.9 V (model). The model's open-loop DC gain at 0.3, 0.6 and 0.9 V out is
+interpolated in dB, and beta is Cf / (Cf + Cs + Cin). The deviation stays
+within 0.07 mV at tt and 0.23 mV at slow. At fast it reaches -0.69 mV near
+0.5 V, because the open-loop gain at 0.3 V out is only 52 dB there, where
+the driver's self-cascode is near the edge of saturation.
+
+Open items
+----------
+
+- rst and rst_b must be aligned. The replica switch S_cm on the
+  non-inverting input cancels the reset switch's charge only then, and the
+  skew bench measures 7.1, 2.1 and 14.9 mV of dark output per ns of skew at
+  tt, slow and fast (extracted). At fast, 1 mV of dark output takes about
+  67 ps of skew. No row holds the skew. The fix, rst_b derived inside each
+  column, belongs with the 64-column bank.
+- The model's own row on its settling time, within 10% of the
+  transistors', is missed at fast (+13.7%). The row stays open in
+  signoff/pending with the attempts made (doc/failures.rst).
+- With the output at 0.9 V the replica is off by up to -3.6% at these
+  corners and -8.2% at fast_hot_low, because M7's own drain conductance
+  moves the current of M6 and MT2 can't follow it. No row holds this figure.

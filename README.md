@@ -72,7 +72,8 @@ passives). Each cell gives schematic / extracted.
 | own row: bias regulation loop phase margin (deg) | 60 | 84.9 / 81.7 | 85.5 / 81.3 | 81.7 / 79.4 |
 | own row: replica density error, 0.3 V out (%) | -3 to 3 | -0.58 / -0.58 | +1.93 / +1.93 | -1.55 / -1.54 |
 | transfer error over the readout sequence (mV) | 9 | 1.72 / 1.65 | 1.44 / 1.38 | 3.28 / 3.28 |
-| model agreement at 500 ns (mV) | 0.2 | not built | not built | not built |
+| model agreement at 500 ns, model against extracted (mV) | 0.2 | 0.008 | 0.008 | 0.008 |
+| own row: model's settling time against the transistors' (%) | -10 to 10 | -6.3 | -7.4 | +13.7 (missed) |
 | stretch: offset sigma (mV) | 1.2 | 0.27 / 0.19 | 0.25 / 0.16 | n/a |
 | stretch: settling error at 400 ns (mV) | 0.6 | 0.006 / 0.008 | 0.022 / 0.037 | 0.209 / 0.355 |
 
@@ -81,8 +82,9 @@ marked n/a are not run. A sigma from 40 samples has a standard error of about
 11%, which accounts for much of the gap between the two offset columns: with
 200 samples at tt (`signoff sim signoff/enkolo.toml offset --corner tt --samples
 200`, with and without `--schematic`) the sigma is 0.23 mV on the schematic
-and 0.20 mV extracted. The model's agreement row is not met because the model
-is not built yet.
+and 0.20 mV extracted. The model's rows compare the model with the extracted
+core at each corner (next section); its settling-time row is missed at fast
+and stands in signoff/pending.
 
 The drawn core is judged on its own by `signoff run signoff/core.toml`, whose
 last line on this version is SIGNOFF PASS: no error in the kit's DRC, an LVS
@@ -122,18 +124,75 @@ M7's own drain conductance moves M6's current away from the replica by up
 to 3.6% at these corners and 8.2% at the fast_hot_low crossing
 (doc/crossings.rst, doc/design_review.rst R14).
 
+## Model
+
+enkolo/model.py is a behavioural model of one column in amplify, written as
+the node equations of the two-stage OTA in the column's feedback. Every
+parameter comes from block runs of the core at the same corner, made by the
+model bench (enkolo/model_bench.py, a command bench of signoff/enkolo.toml):
+
+- the loop gain in the column's own feedback (benches/loop.spice), to which
+  the small-signal elements are fitted, with the Miller capacitor's own value
+  and the output impedance for the absolute scale (benches/model.spice)
+- Cs, Cf, the OTA's input capacitance and the ADC load from the currents into
+  each port, and the OTA's input noise from .noise
+- the first stage's current against its input with n1 held, its sinking limit
+  near ground and Rz against its source level (benches/model_stage.spice)
+- M6's current against V(n1) and the slew rate from a large step
+  (benches/model_step.spice), and the inputs' leakage from the drift of a held
+  output (benches/model_hold.spice)
+
+The model is then driven with the column line of the column's own settling
+deck and set against its output. The figures below are from the run that
+made the results table (extracted core). The model's read noise is a
+simpler sum than the noise bench's (white OTA noise through each closed loop
+and the kT/C terms, at 27, -40 and 85 C), and the bench's estimate at 27 C
+is 152 uV rms at tt (doc/bank.rst). The model settles 6 to 7% early at
+tt and slow and 14% late at fast, where its own row is missed
+(doc/failures.rst, "The model settles late at fast").
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| settling error at 500 ns, transistors / model (mV) | 0.007 / 0.015 | 0.009 / 0.001 | 0.323 / 0.331 |
+| settling error at 250 ns, transistors / model (mV) | 0.003 / 0.037 | 1.390 / 0.549 | 0.407 / 0.361 |
+| time to 0.6 mV, transistors / model (ns) | 191.7 / 179.6 | 267.4 / 247.6 | 106.6 / 121.2 |
+| loop crossover at 0.9 V out, fit (MHz) | 12.4 | 12.2 | 9.6 |
+| loop phase margin at 0.9 V out, fit / transistors (deg) | 89.3 / 87.2 | 92.4 / 90.4 | 88.7 / 87.2 |
+| zero over crossover z / fc, 0.9 V out | 1.23 | 0.91 | 2.07 |
+| second pole over crossover p2 / fc, 0.9 V out | 2.89 | 2.37 | 4.40 |
+| closed-loop gain | 3.986 | 3.980 | 3.979 |
+| read noise at the corner's temperature (uV rms) | 131 | 114 | 146 |
+
+The planted circuit fault short_sampling_cap (tests/faults) leaves one of
+the four Cs units out of the network. The gain row catches it (2.994 at tt),
+and the model bench prints the moved figures before its settling deck gives
+up on the short step: Cs 600 fF instead of 800, a closed-loop gain of 2.991
+and a loop crossover of 15.4 MHz at tt (`signoff sim` of the gain and model
+benches on a patched copy).
+
+`make tracking` runs the model bench at the three corners and five
+crossings, once as built and once with the Rz gates held at vtrack's tt
+level, and records z / fc, p2 / fc and the phase margin in
+doc/tracking.rst. With tracking the transistors' margin stays between 84.8
+and 94.3 degrees; held at the tt level it falls to 43 degrees at slow and 35
+at slow_fast_passives. `make bank` draws a 1024-column bank from the 40-sample
+offset run and the model (doc/bank.rst), and `make datasheet` makes the
+curves of doc/datasheet.rst.
+
 What is not done yet stands in signoff/pending and is printed by every CI run:
-the Python model and its agreement row, the 1024-column estimate, the
-datasheet, the planted circuit fault that moves a figure of the model, and
-the rst/rst_b skew case of the design review.
+the model's settling time at fast and the rst/rst_b skew case of the design
+review.
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine, from the project's root.
 Each makes a Python environment in build/venv on its first run and draws
-the core into build/gds/core.gds.
+the core into build/gds/core.gds. `make tt` runs every bench with a row once
+at tt, keeps the logs in build/tt and prints one table of the rows with their
+limits, figures and status as signoff printed them, and whether the core in
+each was the extracted layout or the schematic. It takes a few minutes.
 
-    make tt      # runs the column at the typical corner and prints its figures
+    make tt      # every row at the typical corner, as one table
     make test    # pytest, then signoff run on each configuration in signoff/
 
 CI runs `.ci/run`, which installs the Debian and Python packages it needs and
@@ -155,3 +214,6 @@ signoff/pending, and that list is printed at the end of every CI run.
 - doc/thresholds.rst: the threshold sweep behind the headroom budget
 - doc/crossings.rst: the shortest benches at the crossings of the ranges (`make crossings`)
 - doc/layout.rst: the drawn core, its matching and the checks on it
+- doc/datasheet.rst: the datasheet, with its curves
+- doc/tracking.rst: the zero and second pole with and without tracking (`make tracking`)
+- doc/bank.rst: the 1024-column estimate (`make bank`)
