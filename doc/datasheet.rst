@@ -205,9 +205,9 @@ run". Offset is held at tt and slow and power at tt alone.
    * - Own row: model's time to 0.6 mV against the transistors' (%)
      - -10 to 10
      - model
-     - -6.3
-     - -7.4
-     - +13.7 (missed)
+     - -5.6
+     - -7.3
+     - +11.6 (missed)
    * - Loop phase margin, worst state (deg)
      - at least 60
      - schematic
@@ -431,12 +431,12 @@ tracking table build/tracking/tracking.csv.
    :alt: zero and second pole over crossover, and phase margin, with and without tracking
 
 The compensation zero and the second pole over the crossover frequency, and
-the loop's phase margin in amplify with 0.9 V out, from the model's fit at
-the three corners and the five crossings (``make tracking``,
-doc/tracking.rst). With tracking the margin stays between 87 and 97
-degrees. With the Rz gates held at vtrack's tt level by the bench it falls
-to 45 degrees at slow and 34 at slow_fast_passives, where the zero drops far
-below the crossover.
+the fitted loop's phase margin in amplify with 0.9 V out, at the three
+corners and the five crossings (``make tracking``, doc/tracking.rst). With
+tracking the margin stays between 84 and 95 degrees. With the Rz gates held
+at vtrack's tt level by the bench it falls to 40 degrees at slow and 30 at
+slow_fast_passives (43 and 35 on the transistors' own loop), where the zero
+drops far below the crossover.
 
 .. image:: ds_loop_gain.png
    :alt: loop gain magnitude and phase in amplify and reset at tt, slow and fast
@@ -468,7 +468,7 @@ The 0.6 V output step from the start of amplify, transistors (extracted)
 against the model, with their difference below on a log scale. The model's
 settling error at 500 ns is within 0.008 mV of the transistors' at every
 corner. It reaches 0.6 mV of its final value 6 to 7% early at tt and slow
-and 14% late at fast, where the transistors close their last 100 mV faster
+and 12% late at fast, where the transistors close their last 100 mV faster
 than the fitted loop's crossover allows. The final levels differ by about
 1 mV, mostly the model's closed-loop gain.
 
@@ -492,7 +492,7 @@ Open items
   67 ps of skew. No row holds the skew. The fix, rst_b derived inside each
   column, belongs with the 64-column bank.
 - The model's own row on its settling time, within 10% of the
-  transistors', is missed at fast (+13.7%). The row stays open in
+  transistors', is missed at fast (+11.6%). The row stays open in
   signoff/pending with the attempts made (doc/failures.rst).
 - With the output at 0.9 V the replica is off by up to -3.6% at these
   corners and -8.2% at fast_hot_low, because M7's own drain conductance

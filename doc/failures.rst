@@ -178,8 +178,9 @@ The first fit matched the OTA's open-loop response with inp held at AC
 ground. Its loop then had 71 degrees of margin at tt against the
 transistors' 87, because in the column inp rides on Cp and follows inn by
 13% through the pair's gate-to-tail capacitance. The elements are now
-fitted to the loop gain of the loop bench, with the Miller capacitor held at
-its own measured value, and inp's share is a parameter of the model.
+fitted to the loop gain of the loop bench, with the Miller capacitor and
+gm1 held at their own measured values, and inp's share is a parameter of the
+model.
 
 The inputs' leakage from operating-point currents
 -------------------------------------------------
@@ -195,10 +196,10 @@ The model settles late at fast
 ------------------------------
 
 The model's own row on the settling time, within 10% of the transistors',
-is met at tt and slow and missed at fast (+13.7%). The transistors' last
-100 mV at fast close with a time constant near 8 ns, half of what the fitted
-loop's crossover gives, and the model's n1 recovers about 5 ns early. These
-were tried, each at the three corners:
+is met at tt and slow and missed at fast (+11.6%). The transistors' last
+100 mV at fast close with a time constant near 8 ns, half of what the loop's
+crossover gives, and the model's n1 recovers a few ns early. These were
+tried, each at the three corners:
 
 - a square-law driver and a tanh first stage (+132% at fast, most of it
   from the leakage above)
@@ -208,8 +209,11 @@ were tried, each at the three corners:
   (+30%)
 - the inputs' drift from a held output (+13.7%)
 - gm1 held at the measured stage's own slope, so that the pair saturates
-  where it does on the bench, gave +6.8% at fast but -10.4% at slow, with a
-  loop 6% faster than the transistors'; it was not kept
+  where it does on the bench (+6.8% at fast but -10.4% at slow, with a loop
+  6% faster than the transistors')
+- gm1 held as above with the driver's gate-drain capacitance Cgd fitted
+  between n1 and out, which cut the fit's phase misfit from about 7 to 2.5
+  degrees at tt (+11.6% at fast, -5.6% at tt, -7.3% at slow; kept)
 
 The row stays in signoff/pending with the figure of the version that is
 kept.

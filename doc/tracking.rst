@@ -29,128 +29,131 @@ writes the same figures to build/tracking/tracking.csv, from which
      - Margin, transistors (deg)
    * - tt
      - vtrack
-     - 12.4
-     - 1.23
-     - 2.88
-     - 89.3
+     - 13.1
+     - 1.05
+     - 2.15
+     - 85.9
      - 87.2
    * - tt
      - held at 0.837 V
-     - 12.6
-     - 1.14
-     - 2.54
-     - 87.6
+     - 13.2
+     - 1.04
+     - 2.25
+     - 83.9
      - 86.0
    * - slow
      - vtrack
-     - 12.2
-     - 0.91
-     - 2.37
-     - 92.4
+     - 12.9
+     - 0.80
+     - 1.74
+     - 88.1
      - 90.4
    * - slow
      - held at 0.837 V
-     - 31.7
+     - 30.4
      - 0.07
-     - 0.55
-     - 44.6
+     - 0.51
+     - 39.7
      - 43.4
    * - fast
      - vtrack
-     - 9.6
-     - 2.07
-     - 4.40
-     - 88.7
+     - 10.1
+     - 1.73
+     - 2.74
+     - 86.9
      - 87.2
    * - fast
      - held at 0.837 V
-     - 9.2
-     - 2.81
-     - 3.61
-     - 82.0
+     - 9.6
+     - 2.40
+     - 2.59
+     - 79.8
      - 81.1
    * - slow_hot
      - vtrack
-     - 7.4
-     - 1.65
-     - 4.50
-     - 96.8
+     - 7.9
+     - 1.42
+     - 2.95
+     - 95.2
      - 94.3
    * - slow_hot
      - held at 0.837 V
-     - 15.6
-     - 0.33
-     - 1.58
-     - 96.6
+     - 16.4
+     - 0.31
+     - 1.38
+     - 90.6
      - 94.5
    * - fast_cold
      - vtrack
-     - 14.8
-     - 1.35
-     - 2.92
-     - 87.2
+     - 15.5
+     - 1.18
+     - 2.49
+     - 83.9
      - 84.8
    * - fast_cold
      - held at 0.837 V
-     - 12.5
-     - 3.76
-     - 2.54
-     - 70.9
+     - 12.8
+     - 2.97
+     - 2.10
+     - 68.5
      - 69.8
    * - fast_hot_low
      - vtrack
-     - 6.9
-     - 2.88
-     - 6.83
-     - 95.4
+     - 7.1
+     - 2.50
+     - 5.00
+     - 94.9
      - 93.1
    * - fast_hot_low
      - held at 0.837 V
-     - 6.7
-     - 3.79
-     - 5.73
-     - 90.2
+     - 6.9
+     - 3.39
+     - 4.55
+     - 89.4
      - 88.8
    * - slow_fast_passives
      - vtrack
-     - 15.3
-     - 0.98
-     - 2.52
-     - 90.8
+     - 16.2
+     - 0.85
+     - 2.14
+     - 86.6
      - 88.4
    * - slow_fast_passives
      - held at 0.837 V
-     - 44.1
-     - 0.04
-     - 0.26
-     - 34.3
+     - 41.2
+     - 0.03
+     - 0.37
+     - 30.1
      - 34.6
    * - fast_slow_passives
      - vtrack
-     - 9.3
-     - 1.57
-     - 3.27
-     - 89.1
+     - 9.7
+     - 1.32
+     - 2.26
+     - 86.9
      - 87.5
    * - fast_slow_passives
      - held at 0.837 V
-     - 8.2
-     - 4.00
-     - 2.78
-     - 74.1
+     - 8.3
+     - 3.21
+     - 2.25
+     - 71.9
      - 73.5
 
 With tracking the transistors' margin in amplify stays between 84.8 and
 94.3 degrees at every corner and crossing. Held at its tt level, the gate
 leaves Rz far too large where the driver is slow (slow and
 slow_fast_passives, where vtrack would sit higher): the zero falls well below
-the crossover, the crossover rises to 32 and 44 MHz and the margin falls to
+the crossover, the crossover rises to 30 and 41 MHz and the margin falls to
 43 and 35 degrees. Where the driver is fast, the held gate leaves Rz too
 small and the margin falls to 70 degrees at fast_cold.
 
-The zero sits between 0.9 and 2.9 times the crossover over the corners and
-crossings, and p2 above 2.3 times it. Both are higher than the plan's 1.2
-and 1.5 at the fast end: the loop crossover falls at fast and hot while the
-zero, held by the tracking, does not. The second pole is the magnitude of a
-complex pair in the fit, which has 0.3 to 0.4 dB and 6 to 9 degrees rms misfit
-against the transistors' loop gain from 1 kHz to 300 MHz.
+With tracking the zero sits between 0.8 and 2.5 times the crossover over the
+corners and crossings, and p2 between 1.7 and 5.0 times it (1.06 and 2.15 at
+tt). Both rise at the fast end: the loop crossover falls at fast and hot
+while the zero, held by the tracking, does not. The second pole is the
+magnitude of a complex pair in the fit. The fit holds the first stage's gm1
+at its measured slope and the Miller capacitor at its own value, and has
+0.2 to 0.4 dB and 1.3 to 5.2 degrees rms misfit against the transistors' loop
+gain from 1 kHz to 300 MHz over the sixteen fits. With tracking its
+crossover is 3 to 8% above the transistors'.

@@ -6,7 +6,7 @@ from scipy.optimize import least_squares
 from .model import Column
 from .spice import BenchError
 
-ELEMENTS = ("gm1", "g1", "c1", "tau3", "gm6", "g2", "c2", "rz")
+ELEMENTS = ("gm1", "g1", "c1", "tau3", "gm6", "g2", "c2", "rz", "cgd")
 
 
 def capacitance(frequency, current, voltage, at=1e6):
@@ -55,17 +55,18 @@ def first_guess(frequency, loop_gain, inject, beta, cc):
     g1 = gm1 * gm6 * beta / (g2 * abs(loop_gain[0]))
     return {
         "gm1": gm1, "g1": g1, "c1": cc / 4, "tau3": 1 / (2 * np.pi * 20 * crossover),
-        "gm6": gm6, "g2": g2, "c2": 1e-12, "rz": 1.5 / gm6,
+        "gm6": gm6, "g2": g2, "c2": 1e-12, "rz": 1.5 / gm6, "cgd": cc / 20,
     }
 
 
-def fit_ota(frequency, loop_gain, inject, capacitors, cc, highest=3e8, weight=3.0):
+def fit_ota(frequency, loop_gain, inject, capacitors, cc, gm1=None, highest=3e8, weight=3.0):
     """Element values of the two-stage model that best give the column's loop gain.
 
     loop_gain is matched in log magnitude and phase up to 'highest', with
     'weight', and the two responses to a current into out, which fix the
     absolute scale, up to three times it. capacitors: cf, cs and cin of the
-    column (and the coupling of inp); cc is held at its own measured value. Returns the elements and the rms misfit of the loop gain in dB and
+    column (and the coupling of inp); cc and, if given, gm1 are held at their
+    own measured values. Returns the elements and the rms misfit of the loop gain in dB and
     degrees.
     """
     frequency = np.asarray(frequency, dtype=float)
@@ -79,8 +80,11 @@ def fit_ota(frequency, loop_gain, inject, capacitors, cc, highest=3e8, weight=3.
         if response.shape != frequency.shape or np.any(response == 0) or not np.all(np.isfinite(response)):
             raise BenchError("a response is missing, zero or not finite")
 
+    free = [name for name in ELEMENTS if not (name == "gm1" and gm1 is not None)]
+    held = {"cc": cc} if gm1 is None else {"cc": cc, "gm1": gm1}
+
     def column(x):
-        return Column(**capacitors, cc=cc, **dict(zip(ELEMENTS, np.exp(x))))
+        return Column(**capacitors, **held, **dict(zip(free, np.exp(x))))
 
     def parts(x):
         model = column(x)
@@ -98,18 +102,20 @@ def fit_ota(frequency, loop_gain, inject, capacitors, cc, highest=3e8, weight=3.
 
     beta = capacitors["cf"] / (capacitors["cf"] + capacitors["cs"] + capacitors["cin"])
     guess = first_guess(frequency, loop_gain, inject, beta * (1 - capacitors.get("coupling", 0.0)), cc)
+    if gm1 is not None:
+        guess["g1"] *= gm1 / guess["gm1"]
     best = None
     for c1_scale in (0.3, 1.0, 3.0):
         for tau3_scale in (0.3, 1.0, 3.0):
             start = dict(guess, c1=guess["c1"] * c1_scale, tau3=guess["tau3"] * tau3_scale)
-            x0 = np.log([start[name] for name in ELEMENTS])
+            x0 = np.log([start[name] for name in free])
             result = least_squares(residual, x0, method="lm", max_nfev=4000)
             if best is None or result.cost < best.cost:
                 best = result
     loop, _ = parts(best.x)
     misfit_db = 20 / np.log(10) * np.sqrt(np.mean(loop.real ** 2))
     misfit_deg = np.degrees(np.sqrt(np.mean(wrap(loop.imag) ** 2)))
-    return dict(zip(ELEMENTS, np.exp(best.x)), cc=cc), float(misfit_db), float(misfit_deg)
+    return dict(zip(free, np.exp(best.x)), **held), float(misfit_db), float(misfit_deg)
 
 
 def wrap(phase):

@@ -3,19 +3,22 @@
 The OTA is two stages with Miller compensation through Rz and Cc, in the
 column's capacitive feedback:
 
-    n1:   C1 dV1/dt = i1 - G1 (V1 - V1q) - (V1 - Vz) / Rz
+    n1:   C1 dV1/dt + Cgd d(V1 - Vo)/dt = i1 - G1 (V1 - V1q) - (V1 - Vz) / Rz
     Cc:   Cc d(Vz - Vo)/dt = (V1 - Vz) / Rz
-    out:  C2 dVo/dt + Cc d(Vo - Vz)/dt + Cf d(Vo - Vn)/dt = I7 - i6(V1) - G2 (Vo - Voq)
+    out:  C2 dVo/dt + Cc d(Vo - Vz)/dt + Cgd d(Vo - V1)/dt + Cf d(Vo - Vn)/dt
+              = I7 - i6(V1) - G2 (Vo - Voq)
     inn:  Cs d(Vn - Vpix)/dt + Cin dVn/dt + Cf d(Vn - Vo)/dt = Iinn
     inp:  Cp dVp/dt + Ct d(Vp - Vt)/dt = Iinp
 
 In small signal the loop gain is gm1 (1 - k) beta times the second stage,
 with beta = Cf / (Cf + Cs + Cin), k the share of inn's movement that inp
-follows through the pair's gate-to-tail capacitance Ct, and the zero at
-1 / (Cc (Rz - 1/gm6)). The closed-loop gain is Cs / Cf L / (1 + L).
+follows through the pair's gate-to-tail capacitance Ct, and the zero near
+1 / (Cc (Rz - 1/gm6)), moved a little by the driver's Cgd. The closed-loop
+gain is Cs / Cf L / (1 + L).
 
 In large signal the first stage's current i1 follows its measured curve
-against Vn - Vp (half at once, half through the mirror's pole 1/tau3), and
+against Vn - Vp (half at once, half through the mirror's pole 1/tau3), whose
+slope at zero current is gm1, and
 its sinking share fades as n1 nears ground. The driver's current i6 follows
 the current that M6 carried against V(n1) in a large step, so a full-scale
 step cuts M6 off and the output slews on I7 until n1 recovers. Rz follows
@@ -48,6 +51,7 @@ class Column:
     cf: float        # feedback capacitor, F
     cs: float        # sampling capacitor, F
     cin: float       # OTA input capacitance at inn, F
+    cgd: float = 0.0     # driver's gate-drain capacitance, n1 to out, F
     cp: float = 1e-12    # capacitance on inp, F
     itail: float = 0.0   # tail current, A
     i7: float = 0.0      # output-stage current, A
@@ -75,14 +79,22 @@ class Column:
 
     @property
     def zero(self):
-        """Left-half-plane zero of the Miller branch, rad/s (negative if in the right half)."""
-        return 1.0 / (self.cc * (self.rz - 1.0 / self.gm6))
+        """Left-half-plane zero of the Miller branch, rad/s (negative if in the right half).
+
+        With Cgd it is the root of gm6 (1 + s Cc Rz) = s Cc + s Cgd (1 + s Cc Rz)
+        nearer 1 / (Cc (Rz - 1/gm6)).
+        """
+        estimate = 1.0 / (self.cc * (self.rz - 1.0 / self.gm6))
+        if self.cgd == 0:
+            return estimate
+        roots = np.roots([self.cgd * self.cc * self.rz, self.cc + self.cgd - self.gm6 * self.cc * self.rz, -self.gm6])
+        return float(-roots[np.argmin(np.abs(-roots - estimate))].real)
 
     def mirror(self, s):
         return (1 + s * self.tau3 / 2) / (1 + s * self.tau3)
 
     def miller(self, s):
-        return s * self.cc / (1 + s * self.cc * self.rz)
+        return s * self.cc / (1 + s * self.cc * self.rz) + s * self.cgd
 
     def open_loop(self, frequency, injected=False):
         """V(n1) and V(out) for 1 V on inn (inp grounded), or for 1 A into out.
@@ -129,7 +141,7 @@ class Column:
         cc, rz = self.cc, self.rz
         c2 = self.c2 + self.cf * (1 - self.beta)
         dz = np.array([cc * rz, 1.0])
-        nz = np.array([cc, 0.0])
+        nz = np.polyadd([cc, 0.0], np.polymul([self.cgd, 0.0], dz))
         y11 = np.polyadd(np.polymul([self.c1, self.g1], dz), nz)
         y22 = np.polyadd(np.polymul([c2, self.g2], dz), nz)
         y21 = np.polysub(self.gm6 * dz, nz)
@@ -182,9 +194,8 @@ class Column:
     def first_stage(self, vn, vp, v1):
         """Output current of the first stage into n1.
 
-        With a measured curve, the input is scaled by the fitted gm1 over the
-        curve's own slope, so the small signal keeps the loop's gm1 while the
-        current saturates at the measured limits.
+        With a measured curve, gm1 is that curve's own slope at zero current,
+        which the fit holds.
         """
         if self.stage_curve is None:
             current = self.itail * np.tanh(self.gm1 * (vn - vp - self.vos) / self.itail)
@@ -193,7 +204,7 @@ class Column:
             inputs, currents = self.stage_curve
             zero = float(np.interp(0.0, currents, inputs))
             slope = float(np.interp(zero, inputs, np.gradient(currents, inputs)))
-            current = float(np.interp(zero + self.gm1 / slope * (vn - vp - self.vos), inputs, currents))
+            current = float(np.interp(zero + vn - vp - self.vos, inputs, currents))
             share = float(np.interp(v1, *self.floor_curve))
         return current * share if current < 0 else current
 
@@ -218,9 +229,9 @@ class Column:
         # gives it the share 'coupling' of inn's movement when balanced
         tail_cap = 2 * self.cp * self.coupling / (1 - self.coupling)
         mass = np.array([
-            [self.c1, 0, 0, 0, 0, 0],
+            [self.c1 + self.cgd, 0, -self.cgd, 0, 0, 0],
             [0, self.cc, -self.cc, 0, 0, 0],
-            [0, -self.cc, self.c2 + self.cc + self.cf, -self.cf, 0, 0],
+            [-self.cgd, -self.cc, self.c2 + self.cc + self.cf + self.cgd, -self.cf, 0, 0],
             [0, 0, -self.cf, self.cs + self.cin + self.cf, 0, 0],
             [0, 0, 0, 0, self.cp + tail_cap, 0],
             [0, 0, 0, 0, 0, self.tau3],

@@ -170,6 +170,13 @@ def hold_deck(netlist_path, header, operating, forced=None):
         "@inp@": f"{operating['inp']:.9g}"})
 
 
+def stage_slope(stage_curve):
+    """The first stage's transconductance where its current crosses zero."""
+    inputs, currents = stage_curve
+    zero = float(np.interp(0.0, currents, inputs))
+    return float(np.interp(zero, inputs, np.gradient(currents, inputs)))
+
+
 def stage_figures(folder, inp):
     """The first stage's current against inn - inp, and its sinking share against V(n1)."""
     swept, vectors = read_table(folder / "model_stage_input.txt")
@@ -304,7 +311,7 @@ def level_figures(folder, name):
     return {quantity: figures[printed] for quantity, printed in names.items()}
 
 
-def fit_level(folder, name, miller_cap):
+def fit_level(folder, name, miller_cap, gm1=None):
     frequency, drive = read_table(folder / f"model_drive_{name}.txt")
     inject_frequency, inject = read_table(folder / f"model_inject_{name}.txt")
     inp_frequency, inp = read_table(folder / f"model_inp_{name}.txt")
@@ -329,7 +336,7 @@ def fit_level(folder, name, miller_cap):
     capacitors = {"cf": cf, "cs": cs, "cin": cin, "coupling": coupling}
 
     elements, misfit_db, misfit_deg = fit.fit_ota(frequency, loop_gain, (inject["v_n1"], inject["v_out"]),
-                                                  capacitors, miller_cap)
+                                                  capacitors, miller_cap, gm1)
     operating = level_figures(folder, name)
     column = Column(**capacitors, cp=cp, itail=operating["tail"], i7=operating["driver"],
                     v1q=operating["n1"], voq=operating["output"], vos=operating["offset"],
@@ -389,6 +396,8 @@ def print_levels(levels, frequency):
         print(f"vtrack_{name}_v = {operating['vtrack']:.5f}")
         print(f"inp_coupling_{name} = {column.coupling:.4f}")
         print(f"gm6_{name}_us = {column.gm6 * 1e6:.2f}")
+        print(f"gm1_{name}_us = {column.gm1 * 1e6:.2f}")
+        print(f"cgd_{name}_ff = {column.cgd * 1e15:.2f}")
 
 
 def print_column(column, noise, slew, n1_floor):
@@ -422,7 +431,7 @@ def main(argv=None):
         slew, n1_floor, driver_curve = step_figures(folder)
         run_ngspice(folder, "model_stage", stage_deck(netlist_path, header, found, opening, forced))
         stage_curve, floor_curve, rz_curve = stage_figures(folder, opening["inp"])
-        levels = {name: fit_level(folder, name, miller_cap) for name in LEVELS}
+        levels = {name: fit_level(folder, name, miller_cap, stage_slope(stage_curve)) for name in LEVELS}
         print_levels(levels, frequency)
         print_column(levels[FINAL_LEVEL][0], model_noise(folder, levels[FINAL_LEVEL][0]), slew, n1_floor)
         run_ngspice(folder, "model_hold", hold_deck(netlist_path, header, levels[FINAL_LEVEL][2], forced))

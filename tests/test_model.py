@@ -10,7 +10,7 @@ from enkolo.spice import BenchError
 CASES = Path(__file__).parent / "cases"
 
 TRUE = {"gm1": 340e-6, "g1": 9e-6, "c1": 0.2e-12, "tau3": 1.0e-9, "gm6": 195e-6, "g2": 4e-6,
-        "c2": 1.0e-12, "cc": 0.75e-12, "rz": 19e3}
+        "c2": 1.0e-12, "cc": 0.75e-12, "rz": 19e3, "cgd": 30e-15}
 CAPACITORS = {"cf": 0.2e-12, "cs": 0.8e-12, "cin": 0.15e-12}
 FREQUENCY = np.logspace(3, 10, 141)
 
@@ -58,8 +58,10 @@ def test_signal_still_outside_the_band_cannot_be_judged():
 # MODEL EQUATIONS
 
 def test_zero_and_gain_follow_their_equations():
+    assert column(cgd=0.0).zero == pytest.approx(1 / (0.75e-12 * (19e3 - 1 / 195e-6)))
     model = column()
-    assert model.zero == pytest.approx(1 / (0.75e-12 * (19e3 - 1 / 195e-6)))
+    s = -model.zero
+    assert abs(model.gm6 - model.miller(s)) < 1e-9 * model.gm6
     assert model.beta == pytest.approx(0.2 / 1.15)
     loop = 340e-6 * 195e-6 * model.beta / (9e-6 * 4e-6)
     assert model.closed_loop_gain() == pytest.approx(4 * loop / (1 + loop))
@@ -73,7 +75,7 @@ def test_loop_poles_are_where_the_loop_gain_has_them():
     for pole in poles:
         # the loop gain's denominator vanishes there, so its inverse does
         s = pole
-        yz = s * model.cc / (1 + s * model.cc * model.rz)
+        yz = model.miller(s)
         y11 = model.g1 + s * model.c1 + yz
         y22 = model.g2 + s * (model.c2 + model.cf * (1 - model.beta)) + yz
         assert abs(y11 * y22 + yz * (model.gm6 - yz)) < 1e-9 * abs(y11 * y22)
@@ -124,6 +126,15 @@ def test_fit_recovers_the_zero_and_second_pole_within_two_percent():
     assert fitted.zero == pytest.approx(truth.zero, rel=0.02)
     assert abs(fitted.poles()[1]) == pytest.approx(abs(truth.poles()[1]), rel=0.02)
     assert fitted.rz == pytest.approx(TRUE["rz"], rel=0.02)
+
+
+def test_fit_with_gm1_held_recovers_the_rest():
+    truth = column()
+    loop_gain, inject = synthetic(truth)
+    elements, _, _ = fit.fit_ota(FREQUENCY, loop_gain, inject, CAPACITORS, TRUE["cc"], gm1=TRUE["gm1"])
+    assert elements["gm1"] == TRUE["gm1"]
+    assert elements["rz"] == pytest.approx(TRUE["rz"], rel=0.02)
+    assert elements["cgd"] == pytest.approx(TRUE["cgd"], rel=0.05)
 
 
 def test_fit_tells_a_doubled_rz_apart():

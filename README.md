@@ -73,7 +73,7 @@ passives). Each cell gives schematic / extracted.
 | own row: replica density error, 0.3 V out (%) | -3 to 3 | -0.58 / -0.58 | +1.93 / +1.93 | -1.55 / -1.54 |
 | transfer error over the readout sequence (mV) | 9 | 1.72 / 1.65 | 1.44 / 1.38 | 3.28 / 3.28 |
 | model agreement at 500 ns, model against extracted (mV) | 0.2 | 0.008 | 0.008 | 0.008 |
-| own row: model's settling time against the transistors' (%) | -10 to 10 | -6.3 | -7.4 | +13.7 (missed) |
+| own row: model's settling time against the transistors' (%) | -10 to 10 | -5.6 | -7.3 | +11.6 (missed) |
 | stretch: offset sigma (mV) | 1.2 | 0.27 / 0.19 | 0.25 / 0.16 | n/a |
 | stretch: settling error at 400 ns (mV) | 0.6 | 0.006 / 0.008 | 0.022 / 0.037 | 0.209 / 0.355 |
 
@@ -132,12 +132,14 @@ parameter comes from block runs of the core at the same corner, made by the
 model bench (enkolo/model_bench.py, a command bench of signoff/enkolo.toml):
 
 - the loop gain in the column's own feedback (benches/loop.spice), to which
-  the small-signal elements are fitted, with the Miller capacitor's own value
-  and the output impedance for the absolute scale (benches/model.spice)
+  the small-signal elements are fitted (among them Rz, gm6 and the driver's
+  gate-drain capacitance), with the Miller capacitor's own value and the
+  output impedance for the absolute scale (benches/model.spice)
 - Cs, Cf, the OTA's input capacitance and the ADC load from the currents into
   each port, and the OTA's input noise from .noise
-- the first stage's current against its input with n1 held, its sinking limit
-  near ground and Rz against its source level (benches/model_stage.spice)
+- the first stage's current against its input with n1 held, whose slope is
+  the model's gm1, its sinking limit near ground and Rz against its source
+  level (benches/model_stage.spice)
 - M6's current against V(n1) and the slew rate from a large step
   (benches/model_step.spice), and the inputs' leakage from the drift of a held
   output (benches/model_hold.spice)
@@ -148,26 +150,26 @@ made the results table (extracted core). The model's read noise is a
 simpler sum than the noise bench's (white OTA noise through each closed loop
 and the kT/C terms, at 27, -40 and 85 C), and the bench's estimate at 27 C
 is 152 uV rms at tt (doc/bank.rst). The model settles 6 to 7% early at
-tt and slow and 14% late at fast, where its own row is missed
+tt and slow and 12% late at fast, where its own row is missed
 (doc/failures.rst, "The model settles late at fast").
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | settling error at 500 ns, transistors / model (mV) | 0.007 / 0.015 | 0.009 / 0.001 | 0.323 / 0.331 |
-| settling error at 250 ns, transistors / model (mV) | 0.003 / 0.037 | 1.390 / 0.549 | 0.407 / 0.361 |
-| time to 0.6 mV, transistors / model (ns) | 191.7 / 179.6 | 267.4 / 247.6 | 106.6 / 121.2 |
-| loop crossover at 0.9 V out, fit (MHz) | 12.4 | 12.2 | 9.6 |
-| loop phase margin at 0.9 V out, fit / transistors (deg) | 89.3 / 87.2 | 92.4 / 90.4 | 88.7 / 87.2 |
-| zero over crossover z / fc, 0.9 V out | 1.23 | 0.91 | 2.07 |
-| second pole over crossover p2 / fc, 0.9 V out | 2.89 | 2.37 | 4.40 |
+| settling error at 250 ns, transistors / model (mV) | 0.003 / 0.037 | 1.390 / 0.554 | 0.407 / 0.361 |
+| time to 0.6 mV, transistors / model (ns) | 191.7 / 181.0 | 267.4 / 247.9 | 106.6 / 119.0 |
+| loop crossover at 0.9 V out, transistors / fit (MHz) | 12.2 / 13.1 | 11.9 / 12.9 | 9.6 / 10.1 |
+| loop phase margin at 0.9 V out, transistors / fit (deg) | 87.2 / 85.9 | 90.4 / 88.1 | 87.2 / 86.9 |
+| zero over crossover z / fc, 0.9 V out | 1.06 | 0.80 | 1.73 |
+| second pole over crossover p2 / fc, 0.9 V out | 2.15 | 1.74 | 2.74 |
 | closed-loop gain | 3.986 | 3.980 | 3.979 |
-| read noise at the corner's temperature (uV rms) | 131 | 114 | 146 |
+| read noise at the corner's temperature (uV rms) | 132 | 115 | 147 |
 
 The planted circuit fault short_sampling_cap (tests/faults) leaves one of
 the four Cs units out of the network. The gain row catches it (2.994 at tt),
 and the model bench prints the moved figures before its settling deck gives
 up on the short step: Cs 600 fF instead of 800, a closed-loop gain of 2.991
-and a loop crossover of 15.4 MHz at tt (`signoff sim` of the gain and model
+and a loop crossover of 16.1 MHz at tt (`signoff sim` of the gain and model
 benches on a patched copy).
 
 `make tracking` runs the model bench at the three corners and five
@@ -190,7 +192,7 @@ Each makes a Python environment in build/venv on its first run and draws
 the core into build/gds/core.gds. `make tt` runs every bench with a row once
 at tt, keeps the logs in build/tt and prints one table of the rows with their
 limits, figures and status as signoff printed them, and whether the core in
-each was the extracted layout or the schematic. It takes a few minutes.
+each was the extracted layout or the schematic. It takes about ten minutes.
 
     make tt      # every row at the typical corner, as one table
     make test    # pytest, then signoff run on each configuration in signoff/
