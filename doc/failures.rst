@@ -215,5 +215,11 @@ tried, each at the three corners:
   between n1 and out, which cut the fit's phase misfit from about 7 to 2.5
   degrees at tt (+11.6% at fast, -5.6% at tt, -7.3% at slow; kept)
 
-The row stays in signoff/pending with the figure of the version that is
-kept.
+Two more causes were checked and ruled out. With the model's Rz moved by the
+transistors' own vtrack excursion during the step, taken from the settling
+run, the model settled later still at fast (+15.5%). A mirror that turns
+off slower than it turns on, a diode in weak inversion with the fitted
+tau3, changed nothing (+11.7%). At the same V(n1) the model's output
+current matches the transistors' within 1 uA during the last 100 mV, so what
+the model lacks is in how soon n1 recovers. The row stays in signoff/pending with the figure of the
+version that is kept.

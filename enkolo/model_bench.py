@@ -289,13 +289,14 @@ def settling_deck(header, netlist_path, found, forced=None):
     """The settling deck, also writing out the output and the column line."""
     text = column_deck(SETTLING, header, netlist_path, found, forced)
     n1 = f"{PREFIX}.{found['nodes'].get(found['n1'], found['n1'])}"
+    vtrack = f"{PREFIX}.{found['nodes'].get(found['vtrack'], found['vtrack'])}"
     currents = " ".join(d.probe(PREFIX) for d in found["pull"] + found["driver"])
     text = text.replace("save v(out)", f"save v(out) v(pix) {currents}", 1)
     marker = "meas tran final find v(out) at=4u"
     if marker not in text:
         raise BenchError(f"{SETTLING.name} no longer has the line {marker}")
     written = (f"let pull = {total(found['pull'])}\nlet driver = {total(found['driver'])}\n"
-               f"set wr_singlescale\nset wr_vecnames\nwrdata model_settling.txt v(out) v(pix) v({n1}) pull driver")
+               f"set wr_singlescale\nset wr_vecnames\nwrdata model_settling.txt v(out) v(pix) v({n1}) pull driver v({vtrack})")
     return text.replace(marker, f"{written}\n{marker}", 1)
 
 
