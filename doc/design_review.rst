@@ -164,8 +164,9 @@ and R15. No limit was eased.
      - ``replica`` bench prints I(M6) / I(MT2) against the width ratio with
        the output at 0.3, 0.6 and 0.9 V, and the own row
        ``replica_density`` holds the 0.3 V figure within 3% at every corner
-       (-0.58, +1.93 and -1.54% at tt, slow and fast, extracted core). At
-       the crossings the worst is +2.99% (slow_fast_passives). With the
+       (-0.58, +1.93 and -1.54% at tt, slow and fast, extracted core,
+       ``signoff run signoff/enkolo.toml``). At the crossings the worst is
+       +2.99% (slow_fast_passives, ``make crossings``). With the
        output at 0.9 V, M7's own drain conductance moves I(M6) by up to
        -8.2% (fast_hot_low), which the replica can't follow. That figure is
        printed and has no row.

@@ -300,6 +300,15 @@ proc columns {spec} {
     return $list
 }
 
+proc place_cell {name base} {
+    global geometry place
+    set x [snap [dict get $place $name]]
+    set y [snap [expr {$base + 1.4}]]
+    box values ${x}um ${y}um ${x}um ${y}um
+    select cell [getcell [dict get [dict get $geometry $name] cell]]
+    identify $name
+}
+
 proc wire_mos {spec rowspec base draw} {
     global geometry place bulk
     set name [dict get $spec name]
@@ -310,13 +319,7 @@ proc wire_mos {spec rowspec base draw} {
     set below [dict get $rowspec below]
     set above [dict get $rowspec above]
     set ground [dict get $bulk [dict get $rowspec kind]]
-    if {$draw} {
-        box values [snap [dict get $place $name]]um [snap [expr {$base + 1.4}]]um \
-            [snap [dict get $place $name]]um [snap [expr {$base + 1.4}]]um
-        set instance [getcell [dict get $shape cell]]
-        select cell $instance
-        identify $name
-    }
+    if {$draw} {place_cell $name $base}
     set middle [expr {([lindex $area 0] + [lindex $area 2]) / 2.0 + $dx}]
     # Labels can sit 5 nm off the drawn contact, so metal added on a contact stays
     # narrower than the contact's own 0.26 um to leave no notch.
@@ -384,13 +387,7 @@ proc wire_res {rowspec base draw} {
         set area [dict get $shape area]
         set dx [expr {[dict get $place $name] - [lindex $area 0]}]
         set dy [expr {$base + 1.4 - [lindex $area 1]}]
-        if {$draw} {
-            box values [snap [dict get $place $name]]um [snap [expr {$base + 1.4}]]um \
-                [snap [dict get $place $name]]um [snap [expr {$base + 1.4}]]um
-            set instance [getcell [dict get $shape cell]]
-            select cell $instance
-            identify $name
-        }
+        if {$draw} {place_cell $name $base}
         foreach head [dict get $shape heads] {
             lassign $head x top bottom
             lappend heads [list [expr {$x + $dx}] [expr {$top + $dy}] [expr {$bottom + $dy}]]
