@@ -205,9 +205,9 @@ run". Offset is held at tt and slow and power at tt alone.
    * - Own row: model's time to 0.6 mV against the transistors' (%)
      - -10 to 10
      - model
-     - -5.6
-     - -7.3
-     - +11.6 (missed)
+     - -4.7
+     - -6.8
+     - +5.8
    * - Loop phase margin, worst state (deg)
      - at least 60
      - schematic
@@ -467,10 +467,9 @@ ramp ends and is within 2% of it 2 us after the ramp starts.
 The 0.6 V output step from the start of amplify, transistors (extracted)
 against the model, with their difference below on a log scale. The model's
 settling error at 500 ns is within 0.008 mV of the transistors' at every
-corner. It reaches 0.6 mV of its final value 6 to 7% early at tt and slow
-and 12% late at fast, where the transistors close their last 100 mV faster
-than the fitted loop's crossover allows. The final levels differ by about
-1 mV, mostly the model's closed-loop gain.
+corner. It reaches 0.6 mV of its final value 4.7% and 6.8% early at tt and
+slow and 5.8% late at fast. The final levels differ by about 1 mV, mostly
+the model's closed-loop gain.
 
 .. image:: ds_linearity.png
    :alt: static deviation of the output from the end-point line
@@ -491,9 +490,6 @@ Open items
   tt, slow and fast (extracted). At fast, 1 mV of dark output takes about
   67 ps of skew. No row holds the skew. The fix, rst_b derived inside each
   column, belongs with the 64-column bank.
-- The model's own row on its settling time, within 10% of the
-  transistors', is missed at fast (+11.6%). The row stays open in
-  signoff/pending with the attempts made (doc/failures.rst).
 - With the output at 0.9 V the replica is off by up to -3.6% at these
   corners and -8.2% at fast_hot_low, because M7's own drain conductance
   moves the current of M6 and MT2 can't follow it. No row holds this figure.

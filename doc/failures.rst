@@ -192,14 +192,12 @@ transistors drift at +0.13 mV/us, which put 0.5 mV on its settling error.
 The bench now measures the drift of a column held in amplify with 0.9 V out
 and gives the model the current on inn that makes it.
 
-The model settles late at fast
+The model settled late at fast
 ------------------------------
 
 The model's own row on the settling time, within 10% of the transistors',
-is met at tt and slow and missed at fast (+11.6%). The transistors' last
-100 mV at fast close with a time constant near 8 ns, half of what the loop's
-crossover gives, and the model's n1 recovers a few ns early. These were
-tried, each at the three corners:
+was met at tt and slow and missed at fast (+11.6%). These were tried, each
+at the three corners:
 
 - a square-law driver and a tanh first stage (+132% at fast, most of it
   from the leakage above)
@@ -213,13 +211,42 @@ tried, each at the three corners:
   6% faster than the transistors')
 - gm1 held as above with the driver's gate-drain capacitance Cgd fitted
   between n1 and out, which cut the fit's phase misfit from about 7 to 2.5
-  degrees at tt (+11.6% at fast, -5.6% at tt, -7.3% at slow; kept)
+  degrees at tt (+11.6% at fast, -5.6% at tt, -7.3% at slow)
 
-Two more causes were checked and ruled out. With the model's Rz moved by the
-transistors' own vtrack excursion during the step, taken from the settling
-run, the model settled later still at fast (+15.5%). A mirror that turns
-off slower than it turns on, a diode in weak inversion with the fitted
-tau3, changed nothing (+11.7%). At the same V(n1) the model's output
-current matches the transistors' within 1 uA during the last 100 mV, so what
-the model lacks is in how soon n1 recovers. The row stays in signoff/pending with the figure of the
-version that is kept.
+Two more causes were checked and ruled out: Rz moved by the transistors'
+own vtrack excursion (+15.5%), and a mirror that turns off slower than it
+turns on (+11.7%).
+
+Cause: the first stage's sinking current counted the mirror's output
+conductance twice. The floor run measures the sinking current against
+V(n1) with the pair fully unbalanced (21.3 uA at fast), and its share fell
+11% by the time n1 reached 0.31 V in the slew. The node equation of n1 also
+takes G1 (V1 - V1q), the fitted conductance at n1 (15.4 uS at fast), which
+alone accounts for 9 of those 11 points. With the pair's and the mirror's
+currents probed in the settling run at fast, the transistors' first stage
+gave -10.4 uA at -61 mV input while the model's net current into n1 was
+0.7 uA smaller. 100 ns into amplify the voltage across the model's Miller
+capacitor was 13 mV (9 fC) short of the transistors', and the loop made that
+up at its slow closed-loop rate of 15 to 20 ns.
+
+Fix: the share now adds back G1's part, so that at full unbalance the
+model's current into n1 equals the floor run's sinking current
+(Column.sinking_share, with a test of that equality). The model bench then
+gives -4.7% at tt, -6.8% at slow and +5.8% at fast (extracted core,
+``signoff sim signoff/enkolo.toml model --corner CORNER``), with the settling
+error at 500 ns unchanged within 0.001 mV.
+
+Three other pieces were measured closer to the transistors during the
+search but are not in the model: M6's current against V(n1) with the
+output held (a DC sweep, whose slope at V1q is 233 uS against the fit's
+197 uS), Rz at the device's own resistance (14.5 kOhm at V1q against the
+fit's 18.5), and the dip of about 2 uA in M7's current while out rises,
+from vbp_out kicked through M7's gate-drain capacitance (taken from the
+transistors' run for the trial). With the fit as it is, each alone moves
+the fast figure away: +57%, +19% and +62% with the fix above in place.
+Before the fix, the three together, with gm6 and Rz held in the fit at
+their measured values, gave +31%. The curve the model keeps, M6's current from the
+large step, has a slope of only 95 to 180 uS within 10 mV below V1q at
+fast, since n1 crosses that range within a few nanoseconds of the step; the
+model's agreement on the settling time rests on the pieces as they are
+together, not on each of them alone.

@@ -18,9 +18,9 @@ gain is Cs / Cf L / (1 + L).
 
 In large signal the first stage's current i1 follows its measured curve
 against Vn - Vp (half at once, half through the mirror's pole 1/tau3), whose
-slope at zero current is gm1, and
-its sinking share fades as n1 nears ground. The driver's current i6 follows
-the current that M6 carried against V(n1) in a large step, so a full-scale
+slope at zero current is gm1, and its sinking share fades as n1 nears ground
+by what G1 does not already take. The driver's current i6 follows the
+current that M6 carried against V(n1) in a large step, so a full-scale
 step cuts M6 off and the output slews on I7 until n1 recovers. Rz follows
 its measured resistance against its source level, and the tail Vt sits
 between the two gates, on the lower one once the pair is unbalanced.
@@ -203,10 +203,20 @@ class Column:
         else:
             inputs, currents = self.stage_curve
             zero = float(np.interp(0.0, currents, inputs))
-            slope = float(np.interp(zero, inputs, np.gradient(currents, inputs)))
             current = float(np.interp(zero + vn - vp - self.vos, inputs, currents))
-            share = float(np.interp(v1, *self.floor_curve))
+            share = self.sinking_share(v1, -float(currents.min()))
         return current * share if current < 0 else current
+
+    def sinking_share(self, v1, full):
+        """Share of the full sinking current 'full' that the first stage gives at V(n1) = v1.
+
+        The floor run measures the sinking current S(v1) with the pair fully
+        unbalanced. The model's current into n1 is then -full share - G1 (v1 - V1q),
+        since n1's equation takes G1's current as well, and setting it to -S(v1)
+        gives share = S(v1) / full + G1 (V1q - v1) / full. Without G1's part the
+        mirror's output conductance would count twice.
+        """
+        return float(np.interp(v1, *self.floor_curve)) + self.g1 * (self.v1q - v1) / full
 
     def start(self, vo, vp, vpix):
         """Model state at rest with the output at vo: V1, Vz, Vo, Vn, Vp, mirror current."""

@@ -111,6 +111,22 @@ def test_large_step_slews_on_the_output_current():
     assert np.median(np.gradient(output, t)[middle]) == pytest.approx(expected, rel=0.1)
 
 
+def test_fully_unbalanced_stage_sinks_what_the_floor_run_measured():
+    # a stage of 40 uA each way whose floor run sinks 40 uA at 0.45 V, 34 uA at 0.25 V
+    # and 4 uA at 0.05 V; n1's own conductance G1 takes its part in the node equation
+    inputs = np.linspace(-0.2, 0.2, 41)
+    stage = (inputs, 40e-6 * np.tanh(inputs / 0.05))
+    levels = np.array([0.05, 0.25, 0.45])
+    floor = (levels, np.array([4.0, 34.0, 40.0]) / 40.0)
+    for g1 in (10e-6, 20e-6):
+        model = column(g1=g1, v1q=0.45, stage_curve=stage, floor_curve=floor, vos=0.0)
+        for v1, sunk in ((0.25, 34e-6), (0.05, 4e-6)):
+            into_n1 = model.first_stage(-0.2, 0.0, v1) - g1 * (v1 - model.v1q)
+            assert into_n1 == pytest.approx(-sunk, rel=1e-3)
+    # sourcing current is not cut by the floor
+    assert model.first_stage(0.2, 0.0, 0.05) == pytest.approx(40e-6 * np.tanh(4), rel=1e-3)
+
+
 # FIT
 
 def synthetic(model):

@@ -73,7 +73,7 @@ passives). Each cell gives schematic / extracted.
 | own row: replica density error, 0.3 V out (%) | -3 to 3 | -0.58 / -0.58 | +1.93 / +1.93 | -1.55 / -1.54 |
 | transfer error over the readout sequence (mV) | 9 | 1.72 / 1.65 | 1.44 / 1.38 | 3.28 / 3.28 |
 | model agreement at 500 ns, model against extracted (mV) | 0.2 | 0.008 | 0.008 | 0.008 |
-| own row: model's settling time against the transistors' (%) | -10 to 10 | -5.6 | -7.3 | +11.6 (missed) |
+| own row: model's settling time against the transistors' (%) | -10 to 10 | -4.7 | -6.8 | +5.8 |
 | stretch: offset sigma (mV) | 1.2 | 0.27 / 0.19 | 0.25 / 0.16 | n/a |
 | stretch: settling error at 400 ns (mV) | 0.6 | 0.006 / 0.008 | 0.022 / 0.037 | 0.209 / 0.355 |
 
@@ -83,8 +83,7 @@ marked n/a are not run. A sigma from 40 samples has a standard error of about
 200 samples at tt (`signoff sim signoff/enkolo.toml offset --corner tt --samples
 200`, with and without `--schematic`) the sigma is 0.23 mV on the schematic
 and 0.20 mV extracted. The model's rows compare the model with the extracted
-core at each corner (next section); its settling-time row is missed at fast
-and stands in signoff/pending.
+core at each corner (next section).
 
 The drawn core is judged on its own by `signoff run signoff/core.toml`, whose
 last line on this version is SIGNOFF PASS: no error in the kit's DRC, an LVS
@@ -149,15 +148,16 @@ deck and set against its output. The figures below are from the run that
 made the results table (extracted core). The model's read noise is a
 simpler sum than the noise bench's (white OTA noise through each closed loop
 and the kT/C terms, at 27, -40 and 85 C), and the bench's estimate at 27 C
-is 152 uV rms at tt (doc/bank.rst). The model settles 6 to 7% early at
-tt and slow and 12% late at fast, where its own row is missed
-(doc/failures.rst, "The model settles late at fast").
+is 152 uV rms at tt (doc/bank.rst). The model reaches 0.6 mV 4.7% and 6.8%
+early at tt and slow and 5.8% late at fast. It was 11.6% late at fast until
+the first stage's sinking share stopped counting the mirror's output
+conductance twice (doc/failures.rst, "The model settled late at fast").
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | settling error at 500 ns, transistors / model (mV) | 0.007 / 0.015 | 0.009 / 0.001 | 0.323 / 0.331 |
-| settling error at 250 ns, transistors / model (mV) | 0.003 / 0.037 | 1.390 / 0.554 | 0.407 / 0.361 |
-| time to 0.6 mV, transistors / model (ns) | 191.7 / 181.0 | 267.4 / 247.9 | 106.6 / 119.0 |
+| settling error at 250 ns, transistors / model (mV) | 0.003 / 0.038 | 1.390 / 0.583 | 0.407 / 0.361 |
+| time to 0.6 mV, transistors / model (ns) | 191.7 / 182.6 | 267.4 / 249.3 | 106.6 / 112.8 |
 | loop crossover at 0.9 V out, transistors / fit (MHz) | 12.2 / 13.1 | 11.9 / 12.9 | 9.6 / 10.1 |
 | loop phase margin at 0.9 V out, transistors / fit (deg) | 87.2 / 85.9 | 90.4 / 88.1 | 87.2 / 86.9 |
 | zero over crossover z / fc, 0.9 V out | 1.06 | 0.80 | 1.73 |
@@ -182,8 +182,7 @@ offset run and the model (doc/bank.rst), and `make datasheet` makes the
 curves of doc/datasheet.rst.
 
 What is not done yet stands in signoff/pending and is printed by every CI run:
-the model's settling time at fast and the rst/rst_b skew case of the design
-review.
+the rst/rst_b skew case of the design review.
 
 ## Set-up and use
 
