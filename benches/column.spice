@@ -20,9 +20,7 @@ Ibn vdd_pixel vbn 15u
 
 * PHASES
 Vrst rst_source 0 PULSE({vdd} 0 1u 2n 2n 998n 2u)
-Rrst rst_source rst 100
-Vrstb rstb_source 0 PULSE(0 {vdd} 1u 2n 2n 998n 2u)
-Rrstb rstb_source rst_b 100
+Rrst rst_source rst_in 100
 Vfd fd_source 0 PWL(
 + 0 {fd_reset}
 + 1.01u {fd_reset} 1.03u {fd_reset-d1} 2.05u {fd_reset-d1} 2.07u {fd_reset}
@@ -35,7 +33,7 @@ Vfd fd_source 0 PWL(
 
 * COLUMN, PIXEL AND ADC LOAD
 Xpixel vdd_pixel 0 fd_source pix vbn pixel
-Xcolumn vdd 0 pix vcm rst rst_b out column
+Xcolumn vdd 0 pix vcm rst_in out column
 Xadc out 0 cap_cmim w=25.7u l=25.7u ; 1 pF ADC sampling capacitor
 
 .control

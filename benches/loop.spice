@@ -11,15 +11,13 @@ Rcm vcm_source vcm 100
 Ibn vdd_pixel vbn 15u
 Vfd fd_source 0 {fd_reset}
 Vrst rst_source 0 0
-Rrst rst_source rst 100
-Vrstb rstb_source 0 {vdd}
-Rrstb rstb_source rst_b 100
+Rrst rst_source rst_in 100
 
 * COLUMN WITH ITS LOOP BROKEN AT THE OTA OUTPUT
 * the probe source and the injected current sit between the core and the
 * network, so the whole feedback path through Cf (or S_rst) is in the loop
 Xpixel vdd_pixel 0 fd_source pix vbn pixel
-Xcore vdd 0 inp inn ota_out rst rst_b core
+Xcore vdd 0 vcm rst_in inp inn ota_out rst rst_b core
 Vprobe ota_out out dc 0 ac 1
 Iprobe 0 ota_out dc 0 ac 0
 Xnetwork vdd 0 pix vcm inp inn out rst rst_b network
@@ -92,7 +90,6 @@ wrdata loop_amplify_090_i.txt i_load
 * RESET
 alter vshift dc = 0
 alter vrst dc = $&supply
-alter vrstb dc = 0
 op
 let output_v = v(out)
 echo output_reset_v = $&output_v

@@ -12,8 +12,7 @@ Vcm vcm_source 0 {vcm}
 Rcm vcm_source vcm 100
 Ibn vdd_pixel vbn 15u
 Vfd fd_source 0 {fd_reset}
-Vrst rst 0 0
-Vrstb rst_b 0 {vdd}
+Vrst rst_in 0 0
 
 * COLUMN IN AMPLIFY, LOOP OPEN AT THE OTA INPUTS
 * zero-volt sources carry the currents into each port; the core's inputs are
@@ -25,7 +24,7 @@ Vsense_inn_network inn_network inn dc 0
 Vsense_inp inp_network inp dc 0
 Vsense_inn inn inn_core dc 0
 Vsense_inp_core inp inp_core dc 0
-Xcore vdd 0 inp_core inn_core out rst rst_b core
+Xcore vdd 0 vcm rst_in inp_core inn_core out rst rst_b core
 Vsense_out out out_network dc 0
 Vsense_adc out out_adc dc 0
 Xadc out_adc 0 cap_cmim w=25.7u l=25.7u ; 1 pF ADC sampling capacitor

@@ -13,16 +13,14 @@ Rcm vcm_source vcm 100
 Ibn vdd_pixel vbn 15u
 Vfd fd_source 0 {fd_reset}
 Vrst rst_source 0 0
-Rrst rst_source rst 100
-Vrstb rstb_source 0 {vdd}
-Rrstb rstb_source rst_b 100
+Rrst rst_source rst_in 100
 
 * COLUMN IN AMPLIFY
 * inn, inp and out start where the loop holds them with 0.9 V out, and are
 * then left to the charge on their capacitors
 Xpixel vdd_pixel 0 fd_source pix vbn pixel
 Xnetwork vdd 0 pix vcm inp inn out rst rst_b network
-Xcore vdd 0 inp inn out rst rst_b core
+Xcore vdd 0 vcm rst_in inp inn out rst rst_b core
 Xadc out 0 cap_cmim w=25.7u l=25.7u ; 1 pF ADC sampling capacitor
 .ic v(out)=@out@ v(inn)=@inn@ v(inp)=@inp@
 

@@ -6,12 +6,12 @@ first stage of the core with n1 held, for its large-signal current
 
 * SUPPLIES AND REFERENCES
 Vdd vdd 0 {vdd}
-Vrst rst 0 0
-Vrstb rst_b 0 {vdd}
+Vcm vcm 0 {vcm}
+Vrst rst_in 0 0
 
 * CORE WITH N1 HELD
 * the source on n1 takes the first stage's output current; out carries the ADC load
-Xcore vdd 0 inp inn out rst rst_b n1 @cell@
+Xcore vdd 0 vcm rst_in inp inn out rst rst_b n1 @cell@
 Xadc out 0 cap_cmim w=25.7u l=25.7u ; 1 pF ADC sampling capacitor
 Vinp inp 0 @inp@
 Vinn inn 0 @inp@

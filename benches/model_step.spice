@@ -12,15 +12,14 @@ Vcm vcm_source 0 {vcm}
 Rcm vcm_source vcm 100
 Ibn vdd_pixel vbn 15u
 Vfd fd_source 0 {fd_reset}
-Vrst rst 0 0
-Vrstb rst_b 0 {vdd}
+Vrst rst_in 0 0
 
 * COLUMN IN AMPLIFY
 * inn starts where the output sat at 0.3 V and falls by the share of a
 * full-scale pixel step that reaches it
 Xpixel vdd_pixel 0 fd_source pix vbn pixel
 Xnetwork vdd 0 pix vcm inp inn out rst rst_b network
-Xcore vdd 0 inp inn out rst rst_b core
+Xcore vdd 0 vcm rst_in inp inn out rst rst_b core
 Xadc out 0 cap_cmim w=25.7u l=25.7u ; 1 pF ADC sampling capacitor
 Vinn inn 0 pwl(0 @inn@ 10n @inn@ 10.2n {@inn@ - 0.12})
 Vinp inp 0 @inp@

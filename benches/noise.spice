@@ -7,9 +7,7 @@ Vdd vdd 0 {vdd}
 Vcm vcm_source 0 {vcm}
 Rcm vcm_source vcm 100
 Vrst rst_source 0 {vdd}
-Rrst rst_source rst 100
-Vrstb rstb_source 0 0
-Rrstb rstb_source rst_b 100
+Rrst rst_source rst_in 100
 
 * PIXEL AS ITS OUTPUT IMPEDANCE
 * the bench pixel's own noise is not the column's, so the column line is driven
@@ -19,7 +17,7 @@ Rline line_source pix 5k noisy=0
 Cline pix 0 1.5p
 
 * COLUMN AS CORE AND NETWORK, ADC LOAD
-Xcore vdd 0 inp inn out rst rst_b core
+Xcore vdd 0 vcm rst_in inp inn out rst rst_b core
 Xnetwork vdd 0 pix vcm inp inn out rst rst_b network
 Xadc out 0 cap_cmim w=25.7u l=25.7u ; 1 pF ADC sampling capacitor
 
@@ -58,7 +56,6 @@ wrdata noise_reference.txt onoise_spectrum
 
 * AMPLIFY
 alter vrst dc = 0
-alter vrstb dc = $&supply
 noise v(out) vline dec 20 1 10g
 setplot noise5
 wrdata noise_amplify.txt onoise_spectrum

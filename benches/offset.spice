@@ -13,14 +13,12 @@ Ibn vdd_pixel vbn 15u
 * PHASES
 * one dark cycle, read 500 ns after rst falls
 Vrst rst_source 0 PWL(0 {vdd} 1u {vdd} 1.002u 0)
-Rrst rst_source rst 100
-Vrstb rstb_source 0 PWL(0 0 1u 0 1.002u {vdd})
-Rrstb rstb_source rst_b 100
+Rrst rst_source rst_in 100
 Vfd fd_source 0 {fd_reset}
 
 * COLUMN, PIXEL AND ADC LOAD
 Xpixel vdd_pixel 0 fd_source pix vbn pixel
-Xcolumn vdd 0 pix vcm rst rst_b out column
+Xcolumn vdd 0 pix vcm rst_in out column
 Xadc out 0 cap_cmim w=25.7u l=25.7u ; 1 pF ADC sampling capacitor
 
 .control

@@ -15,9 +15,7 @@ Ibn vdd_pixel vbn 15u
 * PHASES
 * rst falls at 1 us; the output is final 3 us later
 Vrst rst_source 0 PWL(0 {vdd} 1u {vdd} 1.002u 0)
-Rrst rst_source rst 100
-Vrstb rstb_source 0 PWL(0 0 1u 0 1.002u {vdd})
-Rrstb rstb_source rst_b 100
+Rrst rst_source rst_in 100
 Vfd fd_source 0 PWL(0 {fd_reset} 1.01u {fd_reset} 1.03u {fd_reset-step/sf_gain})
 
 * COLUMN, PIXEL AND ADC LOAD
@@ -25,7 +23,7 @@ Vfd fd_source 0 PWL(0 {fd_reset} 1.01u {fd_reset} 1.03u {fd_reset-step/sf_gain})
 * core's inner nets reach an extracted core as well
 Xpixel vdd_pixel 0 fd_source pix vbn pixel
 Xnetwork vdd 0 pix vcm inp inn out rst rst_b network
-Xcore vdd 0 inp inn out rst rst_b core
+Xcore vdd 0 vcm rst_in inp inn out rst rst_b core
 Xadc out 0 cap_cmim w=25.7u l=25.7u ; 1 pF ADC sampling capacitor
 
 .control

@@ -25,16 +25,14 @@ Vfd fd_source 0 {fd_reset}
 * PHASES
 * reset, so inn and inp are held; rst follows its own column's supply
 Vrst rst_source 0 PWL(0 0 {tramp} {vdd})
-Rrst rst_source rst 100
+Rrst rst_source rst_in 100
 Rrst_steady vdd_steady rst_steady 100
-Vrstb rstb_source 0 0
-Rrstb rstb_source rst_b 100
 
 * COLUMNS, PIXEL AND ADC LOADS
 Xpixel vdd_pixel 0 fd_source pix vbn pixel
-Xcolumn vdd 0 pix vcm rst rst_b out column
+Xcolumn vdd 0 pix vcm rst_in out column
 Xadc out 0 cap_cmim w=25.7u l=25.7u ; 1 pF ADC sampling capacitor
-Xreference vdd_steady 0 pix vcm rst_steady rst_b out_steady column
+Xreference vdd_steady 0 pix vcm rst_steady out_steady column
 Xadc_steady out_steady 0 cap_cmim w=25.7u l=25.7u
 
 * FORCED START

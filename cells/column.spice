@@ -34,7 +34,7 @@ Cout out vss 5f ; estimated wire load
 
 .ends network
 
-.subckt column vdd vss pix vcm rst rst_b out
+.subckt column vdd vss pix vcm rst_in out
 Xnetwork vdd vss pix vcm inp inn out rst rst_b network
-Xcore vdd vss inp inn out rst rst_b core
+Xcore vdd vss vcm rst_in inp inn out rst rst_b core
 .ends column

@@ -28,7 +28,7 @@ def split_core(text):
     """
     devices, _ = netlist.flatten(text, "core")
     drivers = []
-    for model, gate in (("sg13_lv_nmos", "xbias_tap_a"), ("sg13_lv_pmos", "xbias_mirror")):
+    for model, gate in (("sg13_lv_nmos", "xbank_bias_tap_a"), ("sg13_lv_pmos", "xbank_bias_mirror")):
         found = netlist.select(devices, model, netlist.inner_net(devices, gate), NET)
         if not found:
             raise BenchError(f"no {model} with its gate on {gate} drives {NET}")
@@ -48,7 +48,7 @@ DECK = """regulation loop of the bias
 
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
-Xcore vdd 0 vcm out out vdd 0 vbp {drive_net} {split_name}
+Xcore vdd 0 vcm vdd vcm out out rst rst_b vbp {drive_net} {split_name}
 Vprobe {drive_net} vbp dc 0 ac 1
 Iprobe 0 {drive_net} dc 0 ac 0
 Xadc out 0 cap_cmim w=25.7u l=25.7u

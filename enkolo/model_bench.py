@@ -113,7 +113,7 @@ def find_core(text):
         raise BenchError("no Miller capacitor between an Rz device and out")
     miller_node = (set(miller[0].nodes) & far).pop()
     amplify_rz = [d for d in resistors if d.touches(miller_node)]
-    driver = netlist.select(devices, "sg13_lv_pmos", netlist.inner_net(devices, "vbp_out", "xbias_vbp_out"), "out")
+    driver = netlist.select(devices, "sg13_lv_pmos", netlist.inner_net(devices, "vbp_out"), "out")
     tail = netlist.select(devices, "sg13_lv_pmos", "vbpc", netlist.inner_net(devices, "xota_tail"))
     pull = [d for d in netlist.select(devices, "sg13_lv_nmos", n1, "out") if d.nets["gate"] == n1]
     if not driver or not tail or not pull:
@@ -200,7 +200,7 @@ def blocks_deck(netlist_path, header, found, forced=None):
                      for name, shift in LEVELS.items())
     miller = [p for p in found["miller"][0].params if p.split("=")[0] in ("w", "l")]
     text = fill(BLOCKS, header, netlist_path, forced, {"@levels@": levels + MILLER_RUN + NOISE_RUN, "@n1@": n1},
-                core="Xcore vdd 0 inp_core inn_core out rst rst_b core")
+                core="Xcore vdd 0 vcm rst_in inp_core inn_core out rst rst_b core")
     return text.replace(".control", MILLER.format(params=" ".join(miller)) + "\n.control", 1)
 
 
@@ -208,7 +208,7 @@ def total(devices):
     return " + ".join(f"abs({d.probe(PREFIX)})" for d in devices)
 
 
-def fill(template, header, netlist_path, forced, fields, core="Xcore vdd 0 inp inn out rst rst_b core"):
+def fill(template, header, netlist_path, forced, fields, core="Xcore vdd 0 vcm rst_in inp inn out rst rst_b core"):
     """A block deck from its template, on the core as handed over or with the Rz gates held."""
     text = template.read_text()
     if forced is not None:

@@ -19,7 +19,7 @@ DECK = """replica density against the driver
 
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
-Xcore vdd 0 vcm inn out 0 vdd core
+Xcore vdd 0 vcm 0 vcm inn out rst rst_b core
 Vshift out inn dc 0
 
 .control
@@ -57,7 +57,7 @@ def lower_devices(devices, gate):
 def deck(netlist_path, header, vdd, vcm):
     devices, nodes = netlist.flatten(netlist_path.read_text(), "core")
     n1 = netlist.inner_net(devices, "xota_n1")
-    mt2 = netlist.inner_net(devices, "xbias_mt2")
+    mt2 = netlist.inner_net(devices, "xlocal_bias_mt2")
     driver = lower_devices(devices, n1)
     replica = lower_devices(devices, mt2)
     widths = sum(device.width for device in driver) / sum(device.width for device in replica)

@@ -21,7 +21,7 @@ def probes(netlist_path):
     tail = netlist.select(devices, "sg13_lv_pmos", "vbpc", netlist.inner_net(devices, "xota_tail"))
     if not tail:
         raise BenchError("no tail cascode between vbpc and the tail")
-    stack = netlist.select(devices, "sg13_lv_pmos", netlist.inner_net(devices, "xbias_track_gate"), "vtrack")
+    stack = netlist.select(devices, "sg13_lv_pmos", netlist.inner_net(devices, "xlocal_bias_track_gate"), "vtrack")
     if not stack:
         raise BenchError("no MT1 between track_gate and vtrack")
 

@@ -21,8 +21,8 @@ def test_only_the_amplifier_outputs_move_to_the_drive_net(case):
     moved = sorted(name for name, tokens in lines.items() if "vbp_drive" in tokens[1:5])
     kept = sorted(name for name, tokens in lines.items() if "vbp" in tokens[1:5])
     if case == "core_hierarchy.spice":
-        assert moved == ["xbias_xm10", "xbias_xm8"]
-        assert kept == ["xbias_xm12"]
+        assert moved == ["xbank_bias_xm10", "xbank_bias_xm8"]
+        assert kept == ["xbank_bias_xm12", "xbank_bias_xm33"]
     else:
         assert moved == ["x0", "x3", "x4", "x7"]
         assert kept == ["cw1", "x9"]
@@ -31,10 +31,10 @@ def test_only_the_amplifier_outputs_move_to_the_drive_net(case):
 def test_split_keeps_every_device_and_its_sizes():
     split = split_core((CASES / "core_hierarchy.spice").read_text())
     lines = lines_of(split)
-    assert lines["xbias_xm12"][-3:] == ["w=10u", "l=10u", "ng=2"]
-    assert lines["xbias_xr1"][1:5] == ["xbias_drain_a", "xbias_tap_a", "vss", "rppd"]
+    assert lines["xbank_bias_xm12"][-3:] == ["w=10u", "l=10u", "ng=2"]
+    assert lines["xbank_bias_xr1"][1:5] == ["xbank_bias_drain_a", "xbank_bias_tap_a", "vss", "rppd"]
     assert lines["xota_xcc1"][1:3] == ["xota_nz1", "out"]
-    assert len(lines) == 16
+    assert len(lines) == 18
 
 
 def test_split_refuses_what_it_cannot_do():

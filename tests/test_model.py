@@ -257,7 +257,7 @@ ROOT = Path(__file__).parent.parent
 
 
 def schematic_core(folder):
-    text = "\n".join((ROOT / "cells" / name).read_text() for name in ("ota.spice", "bias.spice", "core.spice"))
+    text = "\n".join((ROOT / "cells" / name).read_text() for name in ("ota.spice", "bank_bias.spice", "local_bias.spice", "core.spice"))
     path = folder / "core.spice"
     path.write_text("\n".join(line for line in text.splitlines() if not line.startswith(".include")))
     return path

@@ -1,4 +1,4 @@
-.subckt bias vdd vss vbp vbpc vbp_out vtrack
+.subckt bank_bias vdd vss vbp vbpc vbn vsn
 
 * MULTIPLIER
 * Both PMOS branches are unit source and unit cascode stacks like the OTA tail, and the
@@ -49,29 +49,12 @@ XM26 vbpc sense_filtered vss vss sg13_lv_nmos w=3u l=4u ng=3  ; 1.8 uA pull-down
 XC2 follower_gate vdd cap_cmim w=20u l=20u
 XC3 vbpc vss cap_cmim w=10u l=10u
 
-* DRIVER LOAD BIAS
-* M7 in the OTA runs at half the unit current density, so it is still saturated
-* with 0.18 V across it (0.9 V out at slow). Half a unit current is mirrored into
-* one unit diode to set its gate.
-XM33 vbn_out vbp vdd vdd sg13_lv_pmos w=2u l=2u               ; one unit, 2.5 uA
-XM34 vbn_out vbn_out vss vss sg13_lv_nmos w=2u l=8u ng=2      ; long to hold the ratio over drain voltage
-XM35 vbp_out vbn_out vss vss sg13_lv_nmos w=1u l=8u           ; one finger of XM34, 1.25 uA
-XM36 vbp_out vbp_out vdd vdd sg13_lv_pmos w=2u l=2u           ; unit diode at half density
-
-* TRACKING
-* XM37 is one unit of M7 with about M7's drain voltage at 0.3 V out, and its current
-* is handed on to MT1's low-density mirror, so MT2 carries a quarter of M6's current
-* while MT1 stays saturated at 1.08 V.
-XM37 track_sense vbp_out vdd vdd sg13_lv_pmos w=2u l=2u       ; one unit of M7
-XM38 sense_low track_sense vss vss sg13_lv_nmos w=2u l=8u ng=2
-XM38C track_sense track_sense sense_low vss sg13_lv_nmos w=16u l=1u ng=4
-XM39 gate_low track_sense vss vss sg13_lv_nmos w=2u l=8u ng=2
-XM39C track_gate track_sense gate_low vss sg13_lv_nmos w=16u l=1u ng=4
-XM40 track_gate track_gate vdd vdd sg13_lv_pmos w=16u l=4u ng=8
-XMT1 vtrack track_gate vdd vdd sg13_lv_pmos w=64u l=4u ng=32  ; 4 x XM40
-XMT3 vtrack vtrack mt2 vss sg13_lv_nmos w=4.5u l=2u ; same L as Rz1 and Rz2, low VGS for MT1 headroom
-XMT2 mt2_low mt2 vss vss sg13_lv_nmos w=1u l=1u ; quarter of M6
-XMT2C mt2 mt2 mt2_low vss sg13_lv_nmos w=10u l=0.5u ng=2 ; quarter of M6C
+* GATE LINE
+* One unit current into an NMOS diode whose gate runs along the bank. Each column's
+* local_bias mirrors it against vsn, a return that carries only the mirror currents,
+* so the rails' drop does not reach the mirror's gate-source voltage.
+XM33 vbn vbp vdd vdd sg13_lv_pmos w=2u l=2u                   ; one unit, 2.5 uA
+XM34 vbn vbn vsn vss sg13_lv_nmos w=2u l=8u ng=2              ; long to hold the ratio over drain voltage
 
 * START-UP
 * XM31 only has to beat the weak pull-up, so the start-up lets go at about a third of
@@ -80,4 +63,4 @@ XM30 start vss vdd vdd sg13_lv_pmos w=0.15u l=30u             ; 0.2 uA
 XM31 start gate_n vss vss sg13_lv_nmos w=1u l=1u
 XM32 vbp start vss vss sg13_lv_nmos w=1u l=4u                 ; long for low leakage at fast
 
-.ends
+.ends bank_bias

@@ -1,0 +1,40 @@
+.subckt local_bias vdd vss vbn vsn vcm rst_in rst rst_b vbp_out vtrack
+
+* DRIVER LOAD BIAS
+* M7 in the OTA runs at half the unit current density, so it is still saturated
+* with 0.18 V across it (0.9 V out at slow). Half a unit current is mirrored from
+* the bank's gate line into one unit diode to set its gate.
+XM35 vbp_out vbn vsn vss sg13_lv_nmos w=1u l=8u               ; one finger of XM34, 1.25 uA
+XM36 vbp_out vbp_out vdd vdd sg13_lv_pmos w=2u l=2u           ; unit diode at half density
+
+* TRACKING
+* XM37 is one unit of M7 with about M7's drain voltage at 0.3 V out, and its current
+* is handed on to MT1's low-density mirror, so MT2 carries a quarter of M6's current
+* while MT1 stays saturated at 1.08 V.
+XM37 track_sense vbp_out vdd vdd sg13_lv_pmos w=2u l=2u       ; one unit of M7
+XM38 sense_low track_sense vss vss sg13_lv_nmos w=2u l=8u ng=2
+XM38C track_sense track_sense sense_low vss sg13_lv_nmos w=16u l=1u ng=4
+XM39 gate_low track_sense vss vss sg13_lv_nmos w=2u l=8u ng=2
+XM39C track_gate track_sense gate_low vss sg13_lv_nmos w=16u l=1u ng=4
+XM40 track_gate track_gate vdd vdd sg13_lv_pmos w=16u l=4u ng=8
+XMT1 vtrack track_gate vdd vdd sg13_lv_pmos w=64u l=4u ng=32  ; 4 x XM40
+XMT3 vtrack vtrack mt2 vss sg13_lv_nmos w=4.5u l=2u ; same L as Rz1 and Rz2, low VGS for MT1 headroom
+XMT2 mt2_low mt2 vss vss sg13_lv_nmos w=1u l=1u ; quarter of M6
+XMT2C mt2 mt2 mt2_low vss sg13_lv_nmos w=10u l=0.5u ng=2 ; quarter of M6C
+
+* RESET PHASES
+* rst is rst_in through two inverters, rst_b through an always-on transmission gate
+* and one inverter, so both paths have two stages
+XI1N rst_in_b rst_in vss vss sg13_lv_nmos w=0.5u l=0.13u
+XI1P rst_in_b rst_in vdd vdd sg13_lv_pmos w=1u l=0.13u
+XI2N rst rst_in_b vss vss sg13_lv_nmos w=2u l=0.13u
+XI2P rst rst_in_b vdd vdd sg13_lv_pmos w=4u l=0.13u
+XPN rst_in vdd rst_pass vss sg13_lv_nmos w=0.5u l=0.13u
+XPP rst_in vss rst_pass vdd sg13_lv_pmos w=1u l=0.13u
+XI3N rst_b rst_pass vss vss sg13_lv_nmos w=2u l=0.13u
+XI3P rst_b rst_pass vdd vdd sg13_lv_pmos w=4u l=0.13u
+
+* VCM DECOUPLING
+XCVCM vcm vss cap_cmim w=25.7u l=25.7u ; 1 pF
+
+.ends local_bias
