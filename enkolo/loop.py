@@ -23,7 +23,9 @@ def phase_margin(frequency, gain):
     """Phase margin in degrees at the first fall of |gain| through 1.
 
     Returns the margin and the crossover frequency. A loop whose gain never
-    crosses 1 from above cannot be judged and raises BenchError.
+    crosses 1 from above cannot be judged and raises BenchError, and so does
+    one whose gain at the lowest frequency is not positive: that is positive
+    feedback, whose margin taken from the phase alone would read 180 deg high.
     """
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -34,6 +36,8 @@ def phase_margin(frequency, gain):
     phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
     if magnitude[0] <= 0:
         raise BenchError("loop gain is below 1 at the lowest frequency")
+    if gain[0].real <= 0:
+        raise BenchError(f"loop gain at the lowest frequency is not positive ({gain[0]:.3g}): the loop's sign is wrong")
     crossings = np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]
     if crossings.size == 0:
         raise BenchError("loop gain never falls through 1")

@@ -281,8 +281,13 @@ def value_at(time, signal, at):
 
 
 def settling_error(time, signal, at, final_at):
-    """Distance of signal at 'at' from its value at final_at."""
-    return abs(value_at(time, signal, at) - value_at(time, signal, final_at))
+    """Signed error of signal at 'at' against its value at final_at (negative while still below it)."""
+    return value_at(time, signal, at) - value_at(time, signal, final_at)
+
+
+def agreement(transistor_error, model_error):
+    """Distance between two signed settling errors, so errors on either side of final add up."""
+    return abs(transistor_error - model_error)
 
 
 def settling_time(time, signal, start, final_at, band):

@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from . import fit, loop, netlist, post
-from .model import Column, readout_noise, settling_error, settling_time
+from .model import Column, agreement, readout_noise, settling_error, settling_time
 from .spice import BenchError, read_figures, read_table, run_ngspice, signoff_environment
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -479,11 +479,11 @@ def main(argv=None):
         print(f"transistor_error_{label}_mv = {measured * 1e3:.4f}")
         print(f"model_error_{label}_mv = {modelled * 1e3:.4f}")
     print(f"deck_error_500ns_mv = {transistor['error_500ns_mv']:.4f}")
-    print(f"agreement_250ns_mv = {abs(errors['250ns'][0] - errors['250ns'][1]) * 1e3:.4f}")
+    print(f"agreement_250ns_mv = {agreement(*errors['250ns']) * 1e3:.4f}")
     print(f"transistor_settling_ns = {times[0] * 1e9:.2f}")
     print(f"model_settling_ns = {times[1] * 1e9:.2f}")
     print(f"settling_time_error_pct = {(times[1] / times[0] - 1) * 100:.2f}")
-    print(f"agreement_mv = {abs(errors['500ns'][0] - errors['500ns'][1]) * 1e3:.4f}")
+    print(f"agreement_mv = {agreement(*errors['500ns']) * 1e3:.4f}")
     return 0
 
 

@@ -66,7 +66,7 @@ def noise_parts(folder):
     """The parts of the read noise from a noise run's spectra, with its temperature."""
     values = read_figures(folder / "run.log", ["read_delay_s", "noise_temp_c", "adc_cap_f", "column_gain"])
     spectra = {}
-    for name in ("reset", "reference", "amplify"):
+    for name in ("reset", "reference", "frozen", "amplify"):
         frequency, vectors = read_table(folder / f"noise_{name}.txt")
         if "onoise_spectrum" not in vectors:
             raise BenchError(f"noise_{name}.txt: onoise_spectrum missing")
@@ -79,14 +79,14 @@ def noise_parts(folder):
         frequency, spectra["reset"][1], spectra["amplify"][1],
         gain=values["column_gain"], delay=values["read_delay_s"],
         temp_c=values["noise_temp_c"], adc_cap=values["adc_cap_f"],
-        reference_density=spectra["reference"][1],
+        reference_density=spectra["reference"][1], frozen_density=spectra["frozen"][1],
     )
     return dict(parts, temp_c=values["noise_temp_c"])
 
 
 def noise_sum(folder):
     parts = noise_parts(folder)
-    for name in ("slow", "reset", "amplify", "cds", "reference", "adc"):
+    for name in ("slow", "reference", "frozen", "amplify", "adc", "bound", "independent", "low"):
         print(f"noise_{name}_uv = {parts[name] * 1e6:.2f}")
     print(f"noise_uv = {parts['total'] * 1e6:.2f}")
 

@@ -85,6 +85,14 @@ def test_phase_margin_of_a_two_pole_loop():
     assert 51 < margin < 53
 
 
+def test_phase_margin_refuses_the_negated_loop():
+    # the same loop with its sign turned would read 231.9 deg from its phase alone
+    frequency = np.logspace(2, 10, 2000)
+    gain = two_pole(frequency, 1000, 1e4, 1e7)
+    with pytest.raises(BenchError, match="not positive"):
+        loop.phase_margin(frequency, -gain)
+
+
 def test_phase_margin_refuses_a_loop_it_cannot_judge():
     frequency = np.logspace(2, 4, 20)
     with pytest.raises(BenchError):
@@ -180,7 +188,7 @@ def test_white_reset_noise_and_adc_known_answer():
     frequency = np.linspace(1e6, 2e6, 1001)
     density = 1e-7 * np.ones_like(frequency)
     parts = noise.readout_noise(frequency, density, 0 * density, gain=4, delay=1e-3, temp_c=85, adc_cap=1e-12)
-    assert parts["reset"] == pytest.approx(1e-7 * math.sqrt(1e6), rel=1e-6)
+    assert parts["frozen"] == pytest.approx(1e-7 * math.sqrt(1e6), rel=1e-6)
     assert parts["slow"] == 0
     assert parts["adc"] == pytest.approx(math.sqrt(1.380649e-23 * 358.15 / 1e-12) / 4, rel=1e-6)
     assert parts["adc"] == pytest.approx(17.58e-6, rel=1e-3)
@@ -196,17 +204,29 @@ def test_slow_noise_is_left_at_a_quarter_by_the_double_sample():
     assert parts["total"] == pytest.approx(parts["slow"], rel=1e-3)
 
 
-def test_fast_noise_adds_and_its_correlation_cancels():
-    delay = 1e-7
-    frequency = np.linspace(1e7, 1e7 + 1e4, 101)
+def test_fast_noise_is_bounded_on_both_sides_of_its_cross_term():
+    # white frozen 1e-8 and amplify 2e-8 (8e-8 on out over G = 4) over 1 MHz: the sum
+    # with the bound is (1 + 2) x 1e-8 x 1e3, the low end (2 - 1) x 1e-8 x 1e3
+    frequency = np.linspace(1e7, 1.1e7, 1001)
     density = 1e-8 * np.ones_like(frequency)
-    phase = 2 * np.pi * frequency * delay
-    assert np.allclose(np.cos(phase), 1, atol=1e-4)
-    together = noise.readout_noise(frequency, density, 4 * density, gain=4, delay=delay, temp_c=27, adc_cap=1e-3)
-    apart = noise.readout_noise(frequency, density, 0 * density, gain=4, delay=delay, temp_c=27, adc_cap=1e-3)
-    # the two samples are equal here, so their difference vanishes
-    assert together["total"] < 0.01 * apart["total"]
-    assert together["cds"] > 0
+    parts = noise.readout_noise(frequency, density, 8 * density, gain=4, delay=1e-7, temp_c=27, adc_cap=1e3)
+    assert parts["independent"] == pytest.approx(math.sqrt(5) * 1e-5, rel=1e-6)
+    assert parts["total"] == pytest.approx(3e-5, rel=1e-6)
+    assert parts["low"] == pytest.approx(1e-5, rel=1e-6)
+    swapped = noise.readout_noise(frequency, 2 * density, 4 * density, gain=4, delay=1e-7, temp_c=27, adc_cap=1e3)
+    assert swapped["total"] == pytest.approx(3e-5, rel=1e-6)
+
+
+def test_frozen_part_comes_from_its_own_run_above_the_sample_rate():
+    # inp's noise reaches the fast band only through the frozen run, never summed beside it
+    frequency = np.linspace(1e7, 1.1e7, 1001)
+    density = 1e-8 * np.ones_like(frequency)
+    zero = 0 * density
+    parts = noise.readout_noise(frequency, density, zero, gain=4, delay=1e-7, temp_c=27, adc_cap=1e3,
+                                reference_density=40 * density, frozen_density=3 * density)
+    assert parts["frozen"] == pytest.approx(3e-5, rel=1e-6)
+    assert parts["reference"] == 0
+    assert parts["total"] == pytest.approx(3e-5, rel=1e-3)
 
 
 def test_noise_rejects_bad_input():
@@ -215,6 +235,8 @@ def test_noise_rejects_bad_input():
         noise.readout_noise(frequency, np.ones(4), np.ones(5), 4, 1e-7, 27, 1e-12)
     with pytest.raises(BenchError):
         noise.readout_noise(frequency, np.ones(5), np.ones(5), 4, -1e-7, 27, 1e-12)
+    with pytest.raises(BenchError):
+        noise.readout_noise(frequency, np.ones(5), np.ones(5), 4, 1e-7, 27, 1e-12, frozen_density=np.ones(4))
 
 
 def test_noise_post_fails_without_spectra(tmp_path, monkeypatch):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from enkolo import fit, model_bench, tracking
-from enkolo.model import Column, readout_noise, settling_error, settling_time
+from enkolo.model import Column, agreement, readout_noise, settling_error, settling_time
 from enkolo.spice import BenchError
 
 CASES = Path(__file__).parent / "cases"
@@ -43,7 +43,16 @@ def test_settling_time_is_the_same_for_a_falling_step_and_counts_from_start():
 
 def test_settling_error_of_a_single_pole_matches_its_closed_form():
     time, signal = single_pole(50e-9)
+    assert settling_error(time, signal, 250e-9, 2e-6) == pytest.approx(-np.exp(-5), rel=1e-3)
+    time, signal = single_pole(50e-9, rising=False)
     assert settling_error(time, signal, 250e-9, 2e-6) == pytest.approx(np.exp(-5), rel=1e-3)
+
+
+def test_agreement_compares_signed_errors():
+    # a model 0.3 mV low against transistors 0.3 mV high is 0.6 mV apart, in either order
+    assert agreement(0.3e-3, -0.3e-3) == pytest.approx(0.6e-3)
+    assert agreement(-0.3e-3, 0.3e-3) == pytest.approx(0.6e-3)
+    assert agreement(0.3e-3, 0.2e-3) == pytest.approx(0.1e-3)
 
 
 def test_signal_still_outside_the_band_cannot_be_judged():
