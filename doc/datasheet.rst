@@ -74,13 +74,20 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - Output range
-     - 0.3 to 0.9 V
+     - 0.3 to 0.9 V nominal, from a dark level just below vcm
    * - Load
      - 1 pF (ADC sampling capacitor)
    * - Gain
      - Cs / Cf = 4
    * - Read time
      - 500 ns after amplify begins
+
+The dark level is not exactly vcm. In reset the OTA holds out at vcm less its
+reset-state error, and the output range starts there. In the loop bench
+(output_reset_v) the dark level is 1.1 mV below vcm at tt, 0.3 mV at slow,
+5.0 mV at fast and 5.1 mV at the fast_hot_low crossing, on the schematic core
+(`signoff sim ... loop --schematic`). A 0.6 V step therefore ends at about
+0.895 V there, not 0.9 V.
 
 We judge the column at three corners. Mismatch is off except in the offset
 rows.

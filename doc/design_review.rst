@@ -88,7 +88,10 @@ and R15. No limit was eased.
        vtrack with that run.
      - ``startup`` bench prints final_mismatch_pct, and bias_error_pct
        includes it. The planted fault ``dead_startup`` gates the start-up
-       off, and the bench fails on it at every corner.
+       off. The bench fails on it at tt and slow with both ramps and at
+       fast with the 1 us ramp. At fast with the 1 ms ramp it passes
+       (0.897% in the CI fault run), so there the bias starts without its
+       start-up circuit.
    * - R9
      - Fast corner, 1 ms ramp: a plain beta multiplier and tail move the tail
        current by 4 to 11% between 1.087 and 1.32 V, against the 2% row.

@@ -70,8 +70,17 @@ against 3.94 to 4.06. An NMOS with 0.3 V across it reaches a gm/gds of only 25
 to 35 at any length, so a longer device gained 1.5 to 2 dB at most. The driver
 and the mirror are now self-cascodes (a long lower device under a wide short one
 on the same gate), M7 runs at half density to stay saturated at 0.9 V out, and
-the DC gain is 68 to 76 dB in scratch benches. The gain bench now reads
-3.978 to 3.991.
+the gain bench now reads 3.978 to 3.991.
+
+An earlier version of this note gave the DC gain as 68 to 76 dB from scratch
+benches. The loop bench does not bear that out. It reads the loop gain at
+1 kHz, the lowest point of its sweep, and in amplify that is 48 to 52 dB at tt,
+45 to 54 dB at slow and 35 to 45 dB at fast (`signoff sim signoff/enkolo.toml
+loop --schematic` at each corner). With the feedback factor of about 0.19,
+the OTA's open-loop gain is about 62 to 66 dB at tt and 50 to 60 dB at fast.
+At fast the phase at 1 kHz is still +27 to +29 deg, so even that point is not
+the DC gain. The figures were printed as dc_loop_gain_*_db and are now
+loop_gain_1khz_*_db, with the phase beside them.
 
 The tracking replica was left behind by the driver
 --------------------------------------------------

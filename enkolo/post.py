@@ -5,6 +5,7 @@ python3 -m enkolo.post column|loop|noise. It reads the run folder given by
 SIGNOFF_DIR (or the current folder) and prints 'name = value' lines.
 """
 
+import cmath
 import math
 import os
 import sys
@@ -54,7 +55,9 @@ def loop_margins(folder):
         frequency, gain = loop_gain(folder, state)
         margin, crossover = loop.phase_margin(frequency, gain)
         margins[state] = margin
-        print(f"dc_loop_gain_{state}_db = {20 * math.log10(abs(gain[0])):.2f}")
+        # the sweep's lowest point, where the phase is not yet flat at every corner
+        print(f"loop_gain_{frequency[0] / 1e3:.0f}khz_{state}_db = {20 * math.log10(abs(gain[0])):.2f}")
+        print(f"loop_phase_{frequency[0] / 1e3:.0f}khz_{state}_deg = {math.degrees(cmath.phase(gain[0])):.1f}")
         print(f"crossover_{state}_mhz = {crossover / 1e6:.3f}")
         print(f"phase_margin_{state}_deg = {margin:.2f}")
     worst_state = min(margins, key=margins.get)
