@@ -5,7 +5,7 @@ MODELS := $(KIT)/models
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup layout picture pytest signoff test tt schematic thresholds crossings tracking bank datasheet clean
+.PHONY: all setup layout picture pytest signoff test tt schematic thresholds crossings tracking estimate datasheet clean
 
 all: test
 
@@ -134,9 +134,6 @@ crossings: setup layout
 	done; \
 	test $$missed = 0
 
-# THE 1024-COLUMN BANK
-# each run gets its own --out folder under build/bank, because signoff refuses a
-# folder that another run of the same bench is using
 # TRACKING
 # the model bench at every corner and crossing, once as built and once with the
 # Rz gates held at the tt level of vtrack, outside CI
@@ -158,15 +155,18 @@ tracking: setup layout
 	python3 -m enkolo.tracking build/tracking > build/tracking/tracking.csv
 	@cat build/tracking/tracking.csv
 
-bank: setup layout
-	@mkdir -p build/bank
+# THE 1024-COLUMN ESTIMATE
+# each run gets its own --out folder under build/estimate, because signoff refuses a
+# folder that another run of the same bench is using
+estimate: setup layout
+	@mkdir -p build/estimate
 	@for run in offset model "noise --at temp=27,85"; do \
 	  set -- $$run; \
 	  echo "== signoff sim $$run --corner tt"; \
-	  signoff sim signoff/enkolo.toml $$run --corner tt --out build/bank/$$1 \
-	    > build/bank/$$1.log 2>&1 || { tail -20 build/bank/$$1.log; exit 1; }; \
+	  signoff sim signoff/enkolo.toml $$run --corner tt --out build/estimate/$$1 \
+	    > build/estimate/$$1.log 2>&1 || { tail -20 build/estimate/$$1.log; exit 1; }; \
 	done
-	python3 -m enkolo.bank
+	python3 -m enkolo.estimate
 
 # THE DATASHEET'S CURVES
 # one run per bench and corner under build/datasheet, one at a time. signoff sim

@@ -146,7 +146,7 @@ this version:
      - ``make crossings``
      - the extracted core at five further crossings of the ranges
    * - bank
-     - ``make bank``
+     - ``make estimate``
      - the extracted core at tt, drawn into a bank of 1024 columns
    * - curves
      - ``make datasheet``
@@ -409,7 +409,7 @@ on the extracted core. The smallest margins there are a phase margin of 66.8
 degrees at fast_cold, a gain of 3.957 and a transfer error of 6.05 mV at
 fast_hot_low, and 7 mV of tracking-stack headroom at slow_hot.
 
-``make bank`` draws 1024 columns at tt from the extracted offset, gain and
+``make estimate`` draws 1024 columns at tt from the extracted offset, gain and
 noise runs. The 40 offset samples have a mean of -0.296 mV and a sigma of
 0.187 mV, the gain has a relative sigma of 0.096%, and the temporal noise is
 152 uV rms at 27 C and 168 uV rms at 85 C, all referred to the input.

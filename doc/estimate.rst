@@ -5,9 +5,9 @@ We estimate the fixed-pattern offset, the gain spread and the temporal
 noise of a bank of 1024 columns from three runs at tt (1.2 V), each on the
 extracted core with only the tgate switches schematic: the 40-sample offset
 run, the model bench and the noise bench.
-``make bank`` makes the runs under build/bank/ and then runs
-``python3 -m enkolo.bank``, which draws the bank, prints the figures and
-writes the histogram below (doc/bank_offset.png).
+``make estimate`` makes the runs under build/estimate/ and then runs
+``python3 -m enkolo.estimate``, which draws the bank, prints the figures and
+writes the histogram below (doc/estimate_offset.png).
 
 What is drawn
 -------------
@@ -51,7 +51,7 @@ Assumptions
 Results
 -------
 
-The figures below were printed by ``make bank`` on this version, from the
+The figures below were printed by ``make estimate`` on this version, from the
 extracted core at tt. The offset and model runs are at 27 C. Offsets, noise
 and the input-referred gain error are referred to the column's input.
 
@@ -88,7 +88,7 @@ offset, not the noise of one read, sets the column-to-column spread of a dark
 row. At full scale the gain spread adds a pattern of the same order as the
 offset.
 
-.. image:: bank_offset.png
+.. image:: estimate_offset.png
    :alt: histogram of the drawn input-referred offsets of 1024 columns
 
 The dashed lines mark one sigma either side of the mean of the draw.

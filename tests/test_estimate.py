@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from enkolo import bank
+from enkolo import estimate as bank
 from enkolo.spice import BenchError
 
 CASES = Path(__file__).parent / "cases"
@@ -94,7 +94,7 @@ def write_runs(folder, offsets_mv, temperatures=("27.0", "85.0")):
 
 def run_bank(folder, capsys):
     code = bank.main(["--runs", str(folder), "--picture", str(folder / "bank.png"),
-                      "--network", str(CASES / "bank_network.spice")])
+                      "--network", str(CASES / "estimate_network.spice")])
     output = capsys.readouterr()
     return code, output
 
@@ -119,12 +119,12 @@ def test_bank_from_runs(tmp_path, capsys):
 
 
 def test_units_come_from_the_sampling_and_feedback_capacitors():
-    assert bank.read_units(CASES / "bank_network.spice") == ((11.495, 11.495), 4, 1)
+    assert bank.read_units(CASES / "estimate_network.spice") == ((11.495, 11.495), 4, 1)
 
 
 def test_units_of_unequal_size_are_refused(tmp_path):
     deck = tmp_path / "run.sp"
-    text = (CASES / "bank_network.spice").read_text()
+    text = (CASES / "estimate_network.spice").read_text()
     deck.write_text(text.replace("XCF inn out cap_cmim w=11.495u", "XCF inn out cap_cmim w=12u"))
     with pytest.raises(BenchError):
         bank.read_units(deck)
@@ -135,9 +135,9 @@ def break_third_sample(folder, how):
     if how == "missing":
         log.unlink()
     elif how == "garbled":
-        shutil.copy(CASES / "bank_garbled_offset.log", log)
+        shutil.copy(CASES / "estimate_garbled_offset.log", log)
     elif how == "out_of_range":
-        shutil.copy(CASES / "bank_dark_out_of_range.log", log)
+        shutil.copy(CASES / "estimate_dark_out_of_range.log", log)
     elif how == "too_few":
         shutil.rmtree(log.parent.parent / "tt_sample_40")
 

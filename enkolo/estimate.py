@@ -12,8 +12,8 @@ import numpy as np
 from .spice import BenchError, read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build" / "bank"
-PICTURE = ROOT / "doc" / "bank_offset.png"
+RUNS = ROOT / "build" / "estimate"
+PICTURE = ROOT / "doc" / "estimate_offset.png"
 
 COLUMNS = 1024
 SEED = 1
@@ -234,7 +234,7 @@ def histogram(offsets, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m enkolo.bank")
+    parser = argparse.ArgumentParser(prog="python3 -m enkolo.estimate")
     parser.add_argument("--runs", type=Path, default=RUNS, help="folder of the offset, model and noise runs")
     parser.add_argument("--network", type=Path, default=ROOT / "cells" / "column.spice",
                         help="netlist with the sampling and feedback capacitors")

@@ -148,7 +148,7 @@ deck and set against its output. The figures below are from the run that
 made the results table (extracted core). The model's read noise is a
 simpler sum than the noise bench's (white OTA noise through each closed loop
 and the kT/C terms, at 27, -40 and 85 C), and the bench's estimate at 27 C
-is 152 uV rms at tt (doc/bank.rst). The model reaches 0.6 mV 4.7% and 6.8%
+is 152 uV rms at tt (doc/estimate.rst). The model reaches 0.6 mV 4.7% and 6.8%
 early at tt and slow and 5.8% late at fast. It was 11.6% late at fast until
 the first stage's sinking share stopped counting the mirror's output
 conductance twice (doc/failures.rst, "The model settled late at fast").
@@ -177,8 +177,8 @@ crossings, once as built and once with the Rz gates held at vtrack's tt
 level, and records z / fc, p2 / fc and the phase margin in
 doc/tracking.rst. With tracking the transistors' margin stays between 84.8
 and 94.3 degrees; held at the tt level it falls to 43 degrees at slow and 35
-at slow_fast_passives. `make bank` draws a 1024-column bank from the 40-sample
-offset run and the model (doc/bank.rst), and `make datasheet` makes the
+at slow_fast_passives. `make estimate` draws a 1024-column bank from the 40-sample
+offset run and the model (doc/estimate.rst), and `make datasheet` makes the
 curves of doc/datasheet.rst.
 
 What is not done yet stands in signoff/pending and is printed by every CI run:
@@ -217,4 +217,4 @@ signoff/pending, and that list is printed at the end of every CI run.
 - doc/layout.rst: the drawn core, its matching and the checks on it
 - doc/datasheet.rst: the datasheet, with its curves
 - doc/tracking.rst: the zero and second pole with and without tracking (`make tracking`)
-- doc/bank.rst: the 1024-column estimate (`make bank`)
+- doc/estimate.rst: the 1024-column estimate (`make estimate`)
