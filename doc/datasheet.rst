@@ -51,12 +51,10 @@ Ports
    * - vcm
      - input
      - 0.3 V common-mode reference, also the output's reset level
-   * - rst
+   * - rst_in
      - input
-     - reset phase, high in reset
-   * - rst_b
-     - input
-     - complement of rst, aligned with it (see Open items)
+     - reset phase, high in reset; the column makes its own rst and rst_b
+       from it through two buffer paths of equal delay
    * - out
      - output
      - to the ADC's sampling capacitor
@@ -86,7 +84,7 @@ The dark level is not exactly vcm. In reset the OTA holds out at vcm less its
 reset-state error, and the output range starts there. In the loop bench
 (output_reset_v) the dark level is 1.1 mV below vcm at tt, 0.3 mV at slow,
 5.0 mV at fast and 5.1 mV at the fast_hot_low crossing, on the schematic core
-(`signoff sim ... loop --schematic`). A 0.6 V step therefore ends at about
+(``signoff sim ... loop --schematic``). A 0.6 V step therefore ends at about
 0.895 V there, not 0.9 V.
 
 We judge the column at three corners. Mismatch is off except in the offset

@@ -75,8 +75,8 @@ the gain bench now reads 3.978 to 3.991.
 An earlier version of this note gave the DC gain as 68 to 76 dB from scratch
 benches. The loop bench does not bear that out. It reads the loop gain at
 1 kHz, the lowest point of its sweep, and in amplify that is 48 to 52 dB at tt,
-45 to 54 dB at slow and 35 to 45 dB at fast (`signoff sim signoff/enkolo.toml
-loop --schematic` at each corner). With the feedback factor of about 0.19,
+45 to 54 dB at slow and 35 to 45 dB at fast (``signoff sim signoff/enkolo.toml
+loop --schematic`` at each corner). With the feedback factor of about 0.19,
 the OTA's open-loop gain is about 62 to 66 dB at tt and 50 to 60 dB at fast.
 At fast the phase at 1 kHz is still +27 to +29 deg, so even that point is not
 the DC gain. The figures were printed as dc_loop_gain_*_db and are now
