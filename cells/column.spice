@@ -38,3 +38,9 @@ Cout out vss 5f ; estimated wire load
 Xnetwork vdd vss pix vcm inp inn out rst rst_b network
 Xcore vdd vss vcm rst_in inp inn out rst rst_b core
 .ends column
+
+.subckt bank_column vdd vss pix vcm rst_in out vbp vbpc vbn vsn
+Xnetwork vdd vss pix vcm inp inn out rst rst_b network
+Xlocal_bias vdd vss vbn vsn vcm rst_in rst rst_b vbp_out vtrack local_bias
+Xota vdd vss inp inn out rst rst_b vbp vbpc vbp_out vtrack ota
+.ends bank_column
