@@ -202,7 +202,7 @@ Vdark dark_source 0 {{0.6*vdd}}
 .control
 set num_threads=1
 save {saved}
-tran 0.1n {final_at} 0 2n
+tran 0.1n {final_at} 0 5n
 {darks}
 
 * SUPPLY POWER
@@ -244,7 +244,7 @@ Vdark dark_source 0 {{0.6*vdd}}
 .control
 set num_threads=1
 save {saved}
-tran 0.1n {read_at} 0 2n
+tran 0.1n {read_at} 0 5n
 
 * M7'S GATE DIODE AND THE TRACKING STACK, IN RESET
 * the local_bias devices are probed by their schematic names
