@@ -201,6 +201,7 @@ Vdark dark_source 0 {{0.6*vdd}}
 
 .control
 set num_threads=1
+{tolerance}
 save {saved}
 tran 0.1n {final_at} 0 5n
 {darks}
@@ -243,6 +244,7 @@ Vdark dark_source 0 {{0.6*vdd}}
 
 .control
 set num_threads=1
+{tolerance}
 save {saved}
 tran 0.1n {read_at} 0 5n
 
@@ -255,6 +257,11 @@ tran 0.1n {read_at} 0 5n
 .endc
 .end
 """
+
+
+TOLERANCE = """* Currents converge to 100 pA. At slow the default 1 pA took five times the Newton
+* iterations a step, and 100 pA moved no figure of the gradient bench by more than 0.1 uV.
+option abstol=1e-10"""
 
 
 def times():
@@ -298,6 +305,7 @@ def kick_deck(darks=(DARK,)):
         saved=continued(["i(vdd)", "v(vdd_board)", *outputs, *shared], width=80),
         written=continued([*outputs, *shared], width=80),
         columns=COLUMNS,
+        tolerance=TOLERANCE,
         **times(),
     )
 
@@ -335,6 +343,7 @@ def gradient_deck():
         saved=continued(saved, width=80),
         currents="\n".join(currents),
         outputs="\n".join(outputs),
+        tolerance=TOLERANCE,
         **times(),
     )
 
