@@ -18,21 +18,25 @@ XM39 gate_low track_sense vss vss sg13_lv_nmos w=2u l=8u ng=2
 XM39C track_gate track_sense gate_low vss sg13_lv_nmos w=16u l=1u ng=4
 XM40 track_gate track_gate vdd vdd sg13_lv_pmos w=16u l=4u ng=8
 XMT1 vtrack track_gate vdd vdd sg13_lv_pmos w=64u l=4u ng=32  ; 4 x XM40
-XMT3 vtrack vtrack mt2 vss sg13_lv_nmos w=4.5u l=2u ; same L as Rz1 and Rz2, low VGS for MT1 headroom
+XMT3 vtrack vtrack mt2 vss sg13_lv_nmos w=5.2u l=2u ; same L as Rz1 and Rz2, 23 mV of MT1 margin at slow_hot
 XMT2 mt2_low mt2 vss vss sg13_lv_nmos w=1u l=1u ; quarter of M6
 XMT2C mt2 mt2 mt2_low vss sg13_lv_nmos w=10u l=0.5u ng=2 ; quarter of M6C
 
 * RESET PHASES
 * rst is rst_in through two inverters, rst_b through an always-on transmission gate
-* and one inverter, so both paths have two stages
-XI1N rst_in_b rst_in vss vss sg13_lv_nmos w=0.5u l=0.13u
-XI1P rst_in_b rst_in vdd vdd sg13_lv_pmos w=1u l=0.13u
+* and one inverter. XI1 is sized so that both reach vdd/2 within about 10 ps when
+* rst_in falls, at tt, slow and fast. XLN and XLP copy the OTA's load on rst_b
+* (XMSU, XMSD) onto rst, so both outputs drive the same gates.
+XI1N rst_in_b rst_in vss vss sg13_lv_nmos w=0.7u l=0.13u
+XI1P rst_in_b rst_in vdd vdd sg13_lv_pmos w=1.4u l=0.13u
 XI2N rst rst_in_b vss vss sg13_lv_nmos w=2u l=0.13u
 XI2P rst rst_in_b vdd vdd sg13_lv_pmos w=4u l=0.13u
 XPN rst_in vdd rst_pass vss sg13_lv_nmos w=0.5u l=0.13u
 XPP rst_in vss rst_pass vdd sg13_lv_pmos w=1u l=0.13u
 XI3N rst_b rst_pass vss vss sg13_lv_nmos w=2u l=0.13u
 XI3P rst_b rst_pass vdd vdd sg13_lv_pmos w=4u l=0.13u
+XLN vss rst vss vss sg13_lv_nmos w=0.15u l=4u ; as XMSD
+XLP vdd rst vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; as XMSU
 
 * VCM DECOUPLING
 XCVCM vcm vss cap_cmim w=25.7u l=25.7u ; 1 pF
