@@ -23,16 +23,21 @@ XMT2 mt2_low mt2 vss vss sg13_lv_nmos w=1u l=1u ; quarter of M6
 XMT2C mt2 mt2 mt2_low vss sg13_lv_nmos w=10u l=0.5u ng=2 ; quarter of M6C
 
 * RESET PHASES
-* rst is rst_in through two inverters, rst_b through an always-on transmission gate
-* and one inverter. XI1 is sized so that both reach vdd/2 within about 10 ps when
-* rst_in falls, at tt, slow and fast. XLN and XLP copy the OTA's load on rst_b
-* (XMSU, XMSD) onto rst, so both outputs drive the same gates.
-XI1N rst_in_b rst_in vss vss sg13_lv_nmos w=0.7u l=0.13u
-XI1P rst_in_b rst_in vdd vdd sg13_lv_pmos w=1.4u l=0.13u
+* rst_in is squared up by XS1 and XS2 first, so that the skew below does not
+* depend on its edge rate. rst is then two inverters, rst_b an always-on
+* transmission gate and one inverter. XI1 is sized so that both cross vdd/2
+* within about 10 ps at tt, slow and fast. XLN and XLP copy the OTA's load on
+* rst_b (XMSU, XMSD) onto rst, so both outputs drive the same gates.
+XS1N sharp_b rst_in vss vss sg13_lv_nmos w=0.5u l=0.13u
+XS1P sharp_b rst_in vdd vdd sg13_lv_pmos w=1u l=0.13u
+XS2N sharp sharp_b vss vss sg13_lv_nmos w=1.5u l=0.13u
+XS2P sharp sharp_b vdd vdd sg13_lv_pmos w=3u l=0.13u
+XI1N rst_in_b sharp vss vss sg13_lv_nmos w=0.7u l=0.13u
+XI1P rst_in_b sharp vdd vdd sg13_lv_pmos w=1.4u l=0.13u
 XI2N rst rst_in_b vss vss sg13_lv_nmos w=2u l=0.13u
 XI2P rst rst_in_b vdd vdd sg13_lv_pmos w=4u l=0.13u
-XPN rst_in vdd rst_pass vss sg13_lv_nmos w=0.5u l=0.13u
-XPP rst_in vss rst_pass vdd sg13_lv_pmos w=1u l=0.13u
+XPN sharp vdd rst_pass vss sg13_lv_nmos w=0.5u l=0.13u
+XPP sharp vss rst_pass vdd sg13_lv_pmos w=1u l=0.13u
 XI3N rst_b rst_pass vss vss sg13_lv_nmos w=2u l=0.13u
 XI3P rst_b rst_pass vdd vdd sg13_lv_pmos w=4u l=0.13u
 XLN vss rst vss vss sg13_lv_nmos w=0.15u l=4u ; as XMSD

@@ -99,17 +99,21 @@ mos XMT1_3 w 2 l 4 nf 10 gate track_gate columns $track_columns right 1
 # RESET BUFFERS
 # The PMOS sit under the NMOS, in the same order, so each net crosses C4 once.
 row P4 pmos 0.6 C3 C4
-mos XI1P w 1.4 l 0.13 jog 0.6 gate rst_in columns {rst_in_b:u vdd:d}
+mos XS1P w 1 l 0.13 jog 0.6 gate rst_in columns {sharp_b:u vdd:d}
+mos XS2P w 3 l 0.13 jog 0.6 gate sharp_b columns {sharp:u vdd:d}
+mos XI1P w 1.4 l 0.13 jog 0.6 gate sharp columns {rst_in_b:u vdd:d}
 mos XI2P w 4 l 0.13 jog 0.6 gate rst_in_b columns {rst:u vdd:d}
-mos XPP w 1 l 0.13 jog 0.6 gate vss columns {rst_pass:u rst_in:d}
+mos XPP w 1 l 0.13 jog 0.6 gate vss columns {rst_pass:u sharp:d}
 mos XI3P w 4 l 0.13 jog 0.6 gate rst_pass columns {rst_b:u vdd:d}
 mos XLP w 0.3 l 0.13 jog 0.6 gate rst columns {vdd:d vdd:d}
 mos XMT1_4 w 2 l 4 nf 10 gate track_gate columns $track_columns right 1
 
 row N1 nmos 0.6 C4 C5
-mos XI1N w 0.7 l 0.13 jog 0.6 gate rst_in columns {rst_in_b:u vss:d}
+mos XS1N w 0.5 l 0.13 jog 0.6 gate rst_in columns {sharp_b:u vss:d}
+mos XS2N w 1.5 l 0.13 jog 0.6 gate sharp_b columns {sharp:u vss:d}
+mos XI1N w 0.7 l 0.13 jog 0.6 gate sharp columns {rst_in_b:u vss:d}
 mos XI2N w 2 l 0.13 jog 0.6 gate rst_in_b columns {rst:u vss:d}
-mos XPN w 0.5 l 0.13 jog 0.6 gate vdd columns {rst_pass:u rst_in:d}
+mos XPN w 0.5 l 0.13 jog 0.6 gate vdd columns {rst_pass:u sharp:d}
 mos XI3N w 2 l 0.13 jog 0.6 gate rst_pass columns {rst_b:u vss:d}
 mos XLN w 0.15 l 4 gate rst polycov 50 columns {vss:d vss:d}
 mos XM35 w 1 l 8 up vbp_out down vsn gate vbn
@@ -445,7 +449,7 @@ foreach item $stubs {
 # Metal4 columns join a net's tracks in different channels. Supply columns also drop
 # onto every tap strip they cross.
 set trunks {
-    rst_in_b 1.4 rst_in 2.3 rst 3.2 rst_pass 4.4 rst_b 6.0 vbp_out 10.2
+    rst_in 1.4 sharp_b 2.3 sharp 3.2 rst_in_b 4.1 rst 5.0 rst_pass 5.9 rst_b 6.8 vbp_out 10.2
     track_sense 14.0 track_gate 31.0 vtrack 52.6 mt2 55.4
 }
 set supplies {vdd {8.5 40.0} vss {18.0 42.0}}
