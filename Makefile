@@ -18,9 +18,9 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # LAYOUT
-# each cell is drawn by its own script in its own folder; core reads ota and bias
+# each cell is drawn by its own script in its own folder; core reads the other three
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := ota bias core
+DRAWN := ota bank_bias local_bias core
 
 layout: build/gds/core.gds
 
@@ -32,8 +32,8 @@ build/gds/core.gds: $(foreach cell,$(DRAWN),layout/$(cell).tcl) layout/extblock.
 	    > magic.log 2>&1 < /dev/null ) || { tail -20 build/layout/$$cell/magic.log; exit 1; }; \
 	  test -s build/layout/$$cell/$$cell.gds || { echo "no GDS for $$cell"; exit 1; }; \
 	done
-	python3 layout/extblock.py build/layout/core/core.gds
-	cp build/layout/core/core.gds $@
+	@for cell in $(DRAWN); do cp build/layout/$$cell/$$cell.gds build/gds/$$cell.gds; done
+	@for cell in bank_bias core; do python3 layout/extblock.py build/gds/$$cell.gds; done
 
 # the committed picture of the layout
 picture: layout
