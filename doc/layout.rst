@@ -1,13 +1,14 @@
 Layout of the core
 ==================
 
-core holds the OTA and its bias as two subcells, drawn by one Magic script
-each with the kit's device generators (``layout/ota.tcl``, ``layout/bias.tcl``)
-and joined by ``layout/core.tcl``. ``make layout`` runs the three scripts in
-their own folders under build/layout and writes build/gds/core.gds, after
-``layout/extblock.py`` has added the EXTBlock layer over every rppd, which
-Magic does not write. No GDS is kept in git. The switches and capacitors of
-the column stay schematic.
+core is a bank of one: the OTA, one column's local_bias and the bank's
+bank_bias as three subcells, drawn by one Magic script each with the kit's
+device generators (``layout/ota.tcl``, ``layout/local_bias.tcl``,
+``layout/bank_bias.tcl``) and joined by ``layout/core.tcl``. ``make layout``
+runs the four scripts in their own folders under build/layout and copies
+each GDS to build/gds, where ``layout/extblock.py`` adds the EXTBlock layer
+over every rppd (bank_bias and core), which Magic does not write. No GDS is
+kept in git. The switches and capacitors of the column stay schematic.
 
 .. image:: core_layout.png
    :width: 600
@@ -26,14 +27,18 @@ the column stay schematic.
      - 30.00
      - 154.77
      - 4643
-   * - bias
-     - 65.98
-     - 100.16
-     - 6609
+   * - bank_bias
+     - 65.40
+     - 82.98
+     - 5427
+   * - local_bias
+     - 64.93
+     - 101.17
+     - 6569
    * - core
-     - 105.98
+     - 177.83
      - 154.77
-     - 16403
+     - 27523
 
 Sizes are read from the GDS of this version. The core's area is also the
 figure core.area_um2 of ``signoff run signoff/core.toml``.
@@ -41,21 +46,35 @@ figure core.area_um2 of ``signoff run signoff/core.toml``.
 Floorplan
 ---------
 
-The OTA script places every device by hand and lists its wires. The bias
-script places its devices in rows from a table, gives each net a track of
-its own in the channel above or below each row, and joins a net's tracks on
-Metal4 columns whose positions are a hand-written list. It stops with
-"no column for" or "clash on" when a change no longer fits.
+The OTA script places every device by hand and lists its wires. The
+bank_bias and local_bias scripts place their devices in rows from a table,
+give each net a track of its own in the channel above or below each row,
+and join a net's tracks on Metal4 columns whose positions are a
+hand-written list. They print "no column for" or "clash on" when a change
+no longer fits.
 
 The OTA is a narrow strip, because a bank places many of them side by side
-and shares one bias block. From the bottom up it holds the reset branch's
+and shares one bank_bias. From the bottom up it holds the reset branch's
 Cc2 (three 23.1 um units), Cc1, the NMOS row (Rz1 and Rz2, the driver M6 and
 its cascode, the mirror, the reset-branch switch and its drive), the load
-M7, the two rows of the input pair and the row of tail segments. The bias
-block sits to its left with a 10 um gap, raised so that the replica MT2 is
-level with M6 and MT3 level with Rz1 and Rz2. Each bias line and supply
-leaves the bias block on Metal3, runs on its own Metal4 track in the gap
-and enters the OTA on Metal3.
+M7, the two rows of the input pair and the row of tail segments.
+
+local_bias sits to the OTA's left with a 10 um gap, raised so that the
+replica MT2 is level with M6. From the bottom up it holds vcm's 1 pF
+capacitor, the four PMOS rows of MT1 and its mirror diode XM40 (with M7's
+gate diode XM36 and XM37 in the first and the reset buffers' PMOS in the
+last), the reset buffers' NMOS with XM35, the row of XM38, XM39 and MT3,
+and the row of the cascodes with MT2 and its cascode at the right end.
+vbn, vsn and rst_in enter on its left side, and vbp_out, vtrack, rst,
+rst_b and vcm leave on its right.
+
+bank_bias sits to the left of local_bias with a 7.5 um gap and its vdd
+rail on local_bias's. In each gap every net runs on a Metal4 track of its
+own between Metal3 runs to the pins. vsn is joined to vss in the left gap,
+because core is a bank of one. vbp and vbpc pass on Metal3 above
+local_bias to the OTA. rst and rst_b climb to Metal5 in the right gap and
+cross the OTA above its capacitors to its pins on the far side, on paths of
+the same length.
 
 Matching
 --------
@@ -66,12 +85,13 @@ Matching
   The pair has its own NWell on the tail.
 - The mirror halves run ABBA on shared diffusion, their cascodes ABBAABBA.
 - The six tail segments stand in one row over the pair's centre.
-- Rz1 and Rz2 sit side by side at L = 2 um, facing MT3 across the gap. MT2
-  faces M6 with the same 1 um and 5 um fingers, unrotated like M6.
-- In the bias block, XM5 and XM6 of the multiplier are ten units in the
-  order b b a b b b b a b b. XR1 with XR3 and XR2 with XR4 are side by side
-  in one resistor array of equal segments, and MT1 surrounds its mirror
-  diode XM40 in four rows.
+- Rz1 and Rz2 sit side by side at L = 2 um, unrotated like MT3, which has
+  the same length. MT2 faces M6 across the gap at M6's height, with the
+  same 1 um and 5 um fingers, unrotated like M6.
+- In local_bias, MT1 surrounds its mirror diode XM40 in four rows.
+- In bank_bias, XM5 and XM6 of the multiplier are ten units in the order
+  b b a b b b b a b b. XR1 with XR3 and XR2 with XR4 are side by side in
+  one resistor array of equal segments.
 
 The long rppd resistors are drawn as straight segments in series (4 x 17.75,
 5 x 19.6 and 5 x 20 um). Each extra segment adds the resistance of two heads,
@@ -87,6 +107,11 @@ Checks
 ``signoff run signoff/core.toml`` runs the kit's DRC and LVS on core, the
 extraction of its capacitance, the loop phase margin on the extracted
 netlist at tt, slow and fast, and our own rule script.
+``signoff run signoff/local_bias.toml`` checks local_bias alone in the same
+way, with its own row: the tracking stack's margin (vdd less vtrack less
+MT1's saturation voltage) must be at least 15 mV at every corner at -40 and
+85 C, with the current from a bank_bias. The bank's rails and bond wires
+take about 4.5 mV of it.
 
 Our own rule script, ``enkolo/rules.py``, measures two of the kit's rules on
 the GDS and prints every violation with its rule, layer and place:
