@@ -21,15 +21,14 @@ Rcm vcm_source vcm 100
 Vfd fd_source 0 {fd_reset}
 
 * PHASES
-* rst_in falls at 1 us. The aligned rst_b crosses vdd/2 when local_bias's rst
-* falls at tt, the others 0.25 ns early and late, each in 0.1 ns like local_bias's
-* own rst_b. The slope is taken over the skews measured in the run, so the
-* alignment at the other corners need not be exact.
+* rst_in falls at 1 us. A first run finds when local_bias's rst falls, and the
+* three rst_b sources are then moved to cross vdd/2 at that time, 0.25 ns before
+* and 0.25 ns after it, each rising in 0.1 ns like local_bias's own rst_b.
 Vrst rst_source 0 PWL(0 {vdd} 1u {vdd} 1.002u 0)
 Rrst rst_source rst_in 100
-Vrstb_early rst_b_early 0 PWL(0 0 1.001108u 0 1.001208u {vdd})
-Vrstb rst_b 0 PWL(0 0 1.001358u 0 1.001458u {vdd})
-Vrstb_late rst_b_late 0 PWL(0 0 1.001608u 0 1.001708u {vdd})
+Vrstb_early rst_b_early 0 PWL(0 0 1.0011u 0 1.0012u {vdd})
+Vrstb rst_b 0 PWL(0 0 1.0013u 0 1.0014u {vdd})
+Vrstb_late rst_b_late 0 PWL(0 0 1.0016u 0 1.0017u {vdd})
 
 * THREE COLUMNS, EACH WITH ITS DARK PIXEL AND ADC LOAD
 Ibn_early vdd_pixel vbn_early 15u
@@ -51,6 +50,27 @@ Xadc_late out_late 0 cap_cmim w=25.7u l=25.7u
 set num_threads=1
 save v(out_early) v(out) v(out_late) v(vcm) v(rst_b_early) v(rst_b) v(rst_b_late)
 + v(xearly.rst) v(xaligned.rst) v(xlate.rst)
+tran 10p 1.01u 0 0.5n
+
+* RST_B ALIGNED TO THIS CORNER'S RST
+meas tran rst_first when v(xaligned.rst)=$&half fall=1
+let vdd_level = $&half * 2
+let start = rst_first - 0.3n
+let stop = rst_first - 0.2n
+set early_start = $&start
+set early_stop = $&stop
+let start = rst_first - 0.05n
+let stop = rst_first + 0.05n
+set aligned_start = $&start
+set aligned_stop = $&stop
+let start = rst_first + 0.2n
+let stop = rst_first + 0.3n
+set late_start = $&start
+set late_stop = $&stop
+set level = $&vdd_level
+alter @vrstb_early[pwl] = [ 0 0 $early_start 0 $early_stop $level ]
+alter @vrstb[pwl] = [ 0 0 $aligned_start 0 $aligned_stop $level ]
+alter @vrstb_late[pwl] = [ 0 0 $late_start 0 $late_stop $level ]
 tran 10p 1.6u 0 0.5n
 
 * SKEW OF EACH COLUMN, RST_B RISE LESS RST FALL
@@ -74,6 +94,8 @@ let dark_early_mv = (early - reference) * 1e3
 let dark_aligned_mv = (aligned - reference) * 1e3
 let dark_late_mv = (late - reference) * 1e3
 let skew_slope_mv_per_ns = (late - early) * 1e3 / (skew_late_ns - skew_early_ns)
+let early_slope_mv_per_ns = (aligned - early) * 1e3 / (skew_aligned_ns - skew_early_ns)
+let late_slope_mv_per_ns = (late - aligned) * 1e3 / (skew_late_ns - skew_aligned_ns)
 echo skew_early_ns = $&skew_early_ns
 echo skew_aligned_ns = $&skew_aligned_ns
 echo skew_late_ns = $&skew_late_ns
@@ -81,5 +103,7 @@ echo dark_early_mv = $&dark_early_mv
 echo dark_aligned_mv = $&dark_aligned_mv
 echo dark_late_mv = $&dark_late_mv
 echo skew_slope_mv_per_ns = $&skew_slope_mv_per_ns
+echo early_slope_mv_per_ns = $&early_slope_mv_per_ns
+echo late_slope_mv_per_ns = $&late_slope_mv_per_ns
 .endc
 .end
