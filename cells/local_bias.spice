@@ -25,9 +25,11 @@ XMT2C mt2 mt2 mt2_low vss sg13_lv_nmos w=10u l=0.5u ng=2 ; quarter of M6C
 * RESET PHASES
 * rst_in is squared up by XS1 and XS2 first, so that the skew below does not
 * depend on its edge rate. rst is then two inverters, rst_b an always-on
-* transmission gate and one inverter. XI1 is sized so that both cross vdd/2
-* within about 20 ps at tt, slow and fast. XLN and XLP copy the OTA's load on
-* rst_b (XMSU, XMSD) onto rst, so both outputs drive the same gates.
+* transmission gate and one inverter. The gate is small so that rst_b crosses
+* vdd/2 a few tens of ps after rst at every corner: the tgates' NMOS dummies on
+* rst_b take back the reset switch's charge only once it is open, so a late
+* rst_b leaves no dark level and an early one does. XLN and XLP copy the OTA's
+* load on rst_b (XMSU, XMSD) onto rst, so both outputs drive the same gates.
 XS1N sharp_b rst_in vss vss sg13_lv_nmos w=0.5u l=0.13u
 XS1P sharp_b rst_in vdd vdd sg13_lv_pmos w=1u l=0.13u
 XS2N sharp sharp_b vss vss sg13_lv_nmos w=1.5u l=0.13u
@@ -36,8 +38,8 @@ XI1N rst_in_b sharp vss vss sg13_lv_nmos w=0.7u l=0.13u
 XI1P rst_in_b sharp vdd vdd sg13_lv_pmos w=1.4u l=0.13u
 XI2N rst rst_in_b vss vss sg13_lv_nmos w=2u l=0.13u
 XI2P rst rst_in_b vdd vdd sg13_lv_pmos w=4u l=0.13u
-XPN sharp vdd rst_pass vss sg13_lv_nmos w=0.5u l=0.13u
-XPP sharp vss rst_pass vdd sg13_lv_pmos w=1u l=0.13u
+XPN sharp vdd rst_pass vss sg13_lv_nmos w=0.4u l=0.13u
+XPP sharp vss rst_pass vdd sg13_lv_pmos w=0.8u l=0.13u
 XI3N rst_b rst_pass vss vss sg13_lv_nmos w=2u l=0.13u
 XI3P rst_b rst_pass vdd vdd sg13_lv_pmos w=4u l=0.13u
 XLN vss rst vss vss sg13_lv_nmos w=0.15u l=4u ; as XMSD

@@ -103,7 +103,7 @@ mos XS1P w 1 l 0.13 jog 0.6 gate rst_in columns {sharp_b:u vdd:d}
 mos XS2P w 3 l 0.13 jog 0.6 gate sharp_b columns {sharp:u vdd:d}
 mos XI1P w 1.4 l 0.13 jog 0.6 gate sharp columns {rst_in_b:u vdd:d}
 mos XI2P w 4 l 0.13 jog 0.6 gate rst_in_b columns {rst:u vdd:d}
-mos XPP w 1 l 0.13 jog 0.6 gate vss columns {rst_pass:u sharp:d}
+mos XPP w 0.8 l 0.13 jog 0.6 gate vss columns {rst_pass:u sharp:d}
 mos XI3P w 4 l 0.13 jog 0.6 gate rst_pass columns {rst_b:u vdd:d}
 mos XLP w 0.3 l 0.13 jog 0.6 gate rst columns {vdd:d vdd:d}
 mos XMT1_4 w 2 l 4 nf 10 gate track_gate columns $track_columns right 1
@@ -113,7 +113,7 @@ mos XS1N w 0.5 l 0.13 jog 0.6 gate rst_in columns {sharp_b:u vss:d}
 mos XS2N w 1.5 l 0.13 jog 0.6 gate sharp_b columns {sharp:u vss:d}
 mos XI1N w 0.7 l 0.13 jog 0.6 gate sharp columns {rst_in_b:u vss:d}
 mos XI2N w 2 l 0.13 jog 0.6 gate rst_in_b columns {rst:u vss:d}
-mos XPN w 0.5 l 0.13 jog 0.6 gate vdd columns {rst_pass:u sharp:d}
+mos XPN w 0.4 l 0.13 jog 0.6 gate vdd columns {rst_pass:u sharp:d}
 mos XI3N w 2 l 0.13 jog 0.6 gate rst_pass columns {rst_b:u vss:d}
 mos XLN w 0.15 l 4 gate rst polycov 50 columns {vss:d vss:d}
 mos XM35 w 1 l 8 up vbp_out down vsn gate vbn
