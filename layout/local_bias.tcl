@@ -76,10 +76,6 @@ proc mos {name args} {
     add $name [dict merge [dict create nf 1 right 0 polycov 100 jog 0] $args]
 }
 
-proc res {name args} {
-    add $name [dict merge [dict create right 0] $args]
-}
-
 # PMOS
 # XMT1 (32 fingers) around XM40 (8 fingers), the middle two fingers of each row
 # being XM40; the smaller PMOS fill the rows' left ends.
