@@ -18,14 +18,26 @@ XR5 degen vss vss rppd w=0.5u l=19.3u b=0                     ; sets 5 uA per br
 XR6 drain_b drain_a vss rppd w=0.5u l=100u b=0                ; about 52k, see below
 
 * AMPLIFIER
-* XR6 lowers the multiplier's own gain, so the amplifier can run at 1.2 uA against a
-* small vbp decoupling and still slew fast enough for the 1 us ramp.
+* vbp of a full bank carries 48 pF of tail gates, the loop's dominant pole. The
+* amplifier runs at 6.25 uA so that the loop settles in well under a microsecond there.
 XM7 mirror tap_b tail vss sg13_lv_nmos w=4u l=1u
 XM8 vbp tap_a tail vss sg13_lv_nmos w=4u l=1u
-XM9 mirror mirror vdd vdd sg13_lv_pmos w=0.4u l=2u           ; unit density, so no systematic offset
-XM10 vbp mirror vdd vdd sg13_lv_pmos w=0.4u l=2u
-XM11 tail gate_n vss vss sg13_lv_nmos w=2u l=1u ng=2
-XM12 vdd vbp vdd vdd sg13_lv_pmos w=10u l=10u ng=2            ; 1.1 pF to vdd, the regulation loop's dominant pole
+XM9 mirror mirror vdd vdd sg13_lv_pmos w=2.5u l=2u           ; unit density, so no systematic offset
+XM10 vbp mirror vdd vdd sg13_lv_pmos w=2.5u l=2u
+XM11 tail gate_n vss vss sg13_lv_nmos w=10u l=1u ng=10        ; 6.25 uA
+XM12 vdd vbp vdd vdd sg13_lv_pmos w=10u l=10u ng=2            ; 1.1 pF to vdd for a bank of one
+
+* BOOST
+* While vbp is far above its level, XM8 takes the whole tail and XM7's current in
+* XM41 falls below the sink XM42, so boost_sense drops and XM43 feeds the boost
+* mirror. It pulls vbp and vbpc down and vbn up, and stands idle in a settled loop.
+XM41 boost_sense mirror vdd vdd sg13_lv_pmos w=2.5u l=2u      ; copy of XM9
+XM42 boost_sense gate_n vss vss sg13_lv_nmos w=2u l=1u ng=2
+XM43 boost boost_sense vdd vdd sg13_lv_pmos w=1u l=4u
+XM44 boost boost vss vss sg13_lv_nmos w=1u l=1u
+XM45 vbp boost vss vss sg13_lv_nmos w=4u l=1u ng=4
+XM46 vbpc boost vss vss sg13_lv_nmos w=4u l=1u ng=4
+XM47 vbn boost_sense vdd vdd sg13_lv_pmos w=0.5u l=1u
 
 * CASCODE BIAS
 * vbpc is a follower copy of cascode_ref, which sits one cascode VSG plus about 0.17 V
@@ -46,7 +58,7 @@ XM23 follower_gate vbp vdd vdd sg13_lv_pmos w=0.3u l=6u
 XM24 follower_gate follower_gate cascode_ref vss sg13_lv_nmos w=1u l=1u
 XM25 vdd follower_gate vbpc vss sg13_lv_nmos w=10u l=1u ng=10 ; same 1u fingers as XM24
 XM26 vbpc sense_filtered vss vss sg13_lv_nmos w=3u l=4u ng=3  ; 1.8 uA pull-down
-XC2 follower_gate vdd cap_cmim w=20u l=20u
+XC2 follower_gate vdd cap_cmim w=10u l=10u
 XC3 vbpc vss cap_cmim w=10u l=10u
 
 * GATE LINE
@@ -57,10 +69,13 @@ XM33 vbn vbp vdd vdd sg13_lv_pmos w=2u l=2u                   ; one unit, 2.5 uA
 XM34 vbn vbn vsn vss sg13_lv_nmos w=2u l=8u ng=2              ; long to hold the ratio over drain voltage
 
 * START-UP
-* XM31 only has to beat the weak pull-up, so the start-up lets go at about a third of
-* the final current and the amplifier finishes the job.
-XM30 start vss vdd vdd sg13_lv_pmos w=0.15u l=30u             ; 0.2 uA
-XM31 start gate_n vss vss sg13_lv_nmos w=1u l=1u
-XM32 vbp start vss vss sg13_lv_nmos w=1u l=4u                 ; long for low leakage at fast
+XM30 start vss vdd vdd sg13_lv_pmos w=0.15u l=6u
+XM52 start start vss vss sg13_lv_nmos w=1u l=2u
+XM32 vbp start vss vss sg13_lv_nmos w=20u l=2u ng=4
+XM48 vbpc start vss vss sg13_lv_nmos w=20u l=2u ng=4
+XM31 start gate_n vss vss sg13_lv_nmos w=4u l=1u ng=4
+XM49 release vbp vdd vdd sg13_lv_pmos w=0.4u l=2u              ; 0.2 unit
+XM50 release release vss vss sg13_lv_nmos w=1u l=2u
+XM51 start release vss vss sg13_lv_nmos w=3u l=2u ng=3
 
 .ends bank_bias

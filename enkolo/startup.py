@@ -1,10 +1,13 @@
-"""Bias start-up from a supply ramp, on the schematic or the extracted core.
+"""Bias start-up from a supply ramp, on the single core or on a bank of columns.
 
-Run as signoff's command bench: python3 -m enkolo.startup. benches/startup.spice
-is the deck, with the probes of the tail current and of MT1 filled in from the
-devices that the netlist connects to the tail and to vtrack.
+Run as signoff's command bench: python3 -m enkolo.startup for the core, whose deck
+is benches/startup.spice, or python3 -m enkolo.startup --bank 64 for a bank of 64
+OTAs with their own local_bias on one bank_bias (benches/bank_startup.spice). The
+probes of the tail current and of MT1 are filled in from the devices that the
+netlist connects to the tail and to vtrack, in a schematic or an extracted one.
 """
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -12,44 +15,103 @@ from . import netlist
 from .spice import BenchError, run_ngspice, signoff_environment
 
 ROOT = Path(__file__).resolve().parent.parent
-TEMPLATE = ROOT / "benches" / "startup.spice"
+CORE_TEMPLATE = ROOT / "benches" / "startup.spice"
+BANK_TEMPLATE = ROOT / "benches" / "bank_startup.spice"
 COLUMNS = ("xcolumn.xcore", "xreference.xcore")
 
 
-def probes(netlist_path):
-    devices, _ = netlist.flatten(netlist_path.read_text(), "core")
-    tail = netlist.select(devices, "sg13_lv_pmos", "vbpc", netlist.inner_net(devices, "xota_tail"))
-    if not tail:
+def tail_devices(devices, tail):
+    found = netlist.select(devices, "sg13_lv_pmos", "vbpc", tail)
+    if not found:
         raise BenchError("no tail cascode between vbpc and the tail")
-    stack = netlist.select(devices, "sg13_lv_pmos", netlist.inner_net(devices, "xlocal_bias_track_gate"), "vtrack")
-    if not stack:
-        raise BenchError("no MT1 between track_gate and vtrack")
+    return found
 
-    currents = [" + ".join(f"abs({device.probe(prefix)})" for device in tail) for prefix in COLUMNS]
+
+def stack_device(devices, gate):
+    found = netlist.select(devices, "sg13_lv_pmos", gate, "vtrack")
+    if not found:
+        raise BenchError("no MT1 between track_gate and vtrack")
+    return found[0]
+
+
+def current(devices, prefix):
+    return " + ".join(f"abs({device.probe(prefix)})" for device in devices)
+
+
+def core_probes(text):
+    devices, _ = netlist.flatten(text, "core")
+    tail = tail_devices(devices, netlist.inner_net(devices, "xota_tail"))
+    stack = stack_device(devices, netlist.inner_net(devices, "xlocal_bias_track_gate"))
     saved = [device.probe(prefix) for prefix in COLUMNS for device in tail]
     return {
-        "@tail@": currents[0],
-        "@tail_reference@": currents[1],
-        "@stack_vdss@": stack[0].probe(COLUMNS[0], "vdss"),
-        "@saves@": " ".join(saved + [stack[0].probe(COLUMNS[0], "vdss")]),
+        "@tail@": current(tail, COLUMNS[0]),
+        "@tail_reference@": current(tail, COLUMNS[1]),
+        "@stack_vdss@": stack.probe(COLUMNS[0], "vdss"),
+        "@saves@": " ".join(saved + [stack.probe(COLUMNS[0], "vdss")]),
     }
 
 
-def deck(netlist_path, header, tramp):
-    text = TEMPLATE.read_text()
-    fields = probes(netlist_path)
+def bank_columns(count):
+    """Instance lines of count columns: local_bias, an OTA in reset and its ADC load."""
+    lines = []
+    for index in range(count):
+        lines += [
+            f"Xlocal_{index} vdd 0 vbn 0 vcm vdd rst_{index} rst_b_{index} vbp_out_{index} vtrack_{index} local_bias",
+            f"Xota_{index} vdd 0 vcm out_{index} out_{index} rst_{index} rst_b_{index} vbp vbpc "
+            f"vbp_out_{index} vtrack_{index} ota",
+            f"Xadc_{index} out_{index} 0 cap_cmim w=25.7u l=25.7u",
+        ]
+    return "\n".join(lines)
+
+
+def bank_probes(text, count):
+    ota, _ = netlist.flatten(text, "ota")
+    local, _ = netlist.flatten(text, "local_bias")
+    tail = tail_devices(ota, netlist.inner_net(ota, "tail"))
+    stack = stack_device(local, netlist.inner_net(local, "track_gate"))
+    first, last = 0, count - 1
+    prefixes = (f"xota_{first}", f"xota_{last}", "xreference")
+    saved = [device.probe(prefix) for prefix in prefixes for device in tail]
+    vdss = stack.probe(f"xlocal_{first}", "vdss")
+    return {
+        "@columns@": bank_columns(count),
+        "@first@": str(first),
+        "@last@": str(last),
+        "@tail_first@": current(tail, prefixes[0]),
+        "@tail_last@": current(tail, prefixes[1]),
+        "@tail_reference@": current(tail, prefixes[2]),
+        "@stack_vdss@": vdss,
+        "@saves@": " ".join(saved + [vdss]),
+    }
+
+
+def deck(netlist_path, header, tramp, bank=0):
+    """The start-up deck for the core, or for a bank of that many columns."""
+    text = netlist_path.read_text()
+    if bank:
+        if bank < 2:
+            raise BenchError("a bank needs at least two columns")
+        template, fields = BANK_TEMPLATE, bank_probes(text, bank)
+    else:
+        template, fields = CORE_TEMPLATE, core_probes(text)
+    deck_text = template.read_text()
     fields.update({"@header@": str(header), "@netlist@": str(netlist_path), "@root@": str(ROOT), "@tramp@": tramp})
     for field, value in fields.items():
-        text = text.replace(field, value)
-    if "@" in text.replace("@n.", ""):
-        raise BenchError(f"{TEMPLATE.name} has a field that was not filled in")
-    return text
+        deck_text = deck_text.replace(field, value)
+    if "@" in deck_text.replace("@n.", ""):
+        raise BenchError(f"{template.name} has a field that was not filled in")
+    return deck_text
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m enkolo.startup")
+    parser.add_argument("--bank", type=int, default=0, metavar="COLUMNS",
+                        help="OTAs with their own local_bias on one bank_bias")
+    arguments = parser.parse_args(argv)
     try:
         folder, header, netlist_path, corner = signoff_environment("tramp")
-        log = run_ngspice(folder, "startup", deck(netlist_path, header, corner["tramp"]))
+        name = "bank_startup" if arguments.bank else "startup"
+        log = run_ngspice(folder, name, deck(netlist_path, header, corner["tramp"], arguments.bank))
     except (BenchError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

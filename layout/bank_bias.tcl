@@ -89,7 +89,7 @@ proc chain {name segments side first last} {
 # PMOS
 row P1 pmos 0.6 C0 C1
 mos XM12 w 5 l 10 nf 2 gate vbp columns {vdd:d vdd:d vdd:d}
-mos XM30 w 0.15 l 30 up start down vdd gate vss polycov 50
+mos XM30 w 0.15 l 6 up start down vdd gate vss polycov 50
 mos XM16 w 0.15 l 0.2 nf 6 gate cascode_ref \
     columns {vdd:d - - - - - cascode_ref:u}
 
@@ -100,13 +100,17 @@ mos XM4 w 2 l 0.5 nf 2 up inner_b down drain_b gate vbpc
 mos XM2 w 2 l 0.5 nf 2 up inner_a down drain_a gate vbpc
 
 row P3 pmos 0.6 C2 C3
-mos XM9 w 0.4 l 2 up mirror down vdd gate mirror
-mos XM10 w 0.4 l 2 up vbp down vdd gate mirror
+mos XM41 w 2.5 l 2 up boost_sense down vdd gate mirror
+mos XM9 w 2.5 l 2 up mirror down vdd gate mirror
+mos XM10 w 2.5 l 2 up vbp down vdd gate mirror
 mos XM13 w 0.4 l 2 up sense down vdd gate vbp
+mos XM49 w 0.4 l 2 up release down vdd gate vbp
 mos XM33 w 2 l 2 up vbn down vdd gate vbp
 
 row P4 pmos 0.6 C3 C5
 mos XM23 w 0.3 l 6 up follower_gate down vdd gate vbp
+mos XM43 w 1 l 4 up boost down vdd gate boost_sense
+mos XM47 w 0.5 l 1 up vbn down vdd gate boost_sense
 
 # MULTIPLIER MIRROR
 # XM5 (a) and XM6 (b) as nf 4 units in the order b b a b b b b a b b.
@@ -135,9 +139,8 @@ chain XR5 {23} top degen vss
 
 # NMOS BESIDE THE RESISTORS
 row NR1 nmos 24.4 C6 C7
-mos XM11 w 1 l 1 nf 2 up tail down vss gate gate_n
-mos XM31 w 1 l 1 up start down vss gate gate_n
-mos XM32 w 1 l 4 up vbp down vss gate start
+mos XM11 w 1 l 1 nf 10 up tail down vss gate gate_n
+mos XM31 w 1 l 1 nf 4 up start down vss gate gate_n
 mos XM24 w 1 l 1 up follower_gate down cascode_ref gate follower_gate
 mos XM14 w 1 l 4 up sense down vss gate sense
 mos XM22 w 1 l 4 up cascode_ref down vss gate sense_filtered
@@ -145,13 +148,22 @@ mos XM22 w 1 l 4 up cascode_ref down vss gate sense_filtered
 row NR2 nmos 24.4 C7 C9
 mos XM34 w 1 l 8 nf 2 up vbn down vsn gate vbn
 mos XM26 w 1 l 4 nf 3 up vbpc down vss gate sense_filtered
+mos XM42 w 1 l 1 nf 2 up boost_sense down vss gate gate_n
+mos XM44 w 1 l 1 up boost down vss gate boost
+mos XM45 w 1 l 1 nf 4 up vbp down vss gate boost
+mos XM46 w 1 l 1 nf 4 up vbpc down vss gate boost
 
-# CASCODE BIAS AND AMPLIFIER PAIR
+# CASCODE BIAS, AMPLIFIER PAIR AND START-UP
 row N4 nmos 0.6 C9 C10
 mos XM15 w 0.15 l 20 gate vdd polycov 50 columns {sense:u sense_filtered:u}
 mos XM25 w 1 l 1 nf 10 up vdd down vbpc gate follower_gate
 mos XM7 w 4 l 1 gate tap_b columns {mirror:u tail:u}
 mos XM8 w 4 l 1 gate tap_a columns {vbp:u tail:u}
+mos XM32 w 5 l 2 nf 4 up vbp down vss gate start
+mos XM48 w 5 l 2 nf 4 up vbpc down vss gate start
+mos XM52 w 1 l 2 up start down vss gate start
+mos XM50 w 1 l 2 up release down vss gate release
+mos XM51 w 1 l 2 nf 3 up start down vss gate release
 
 # VERTICAL ORDER
 # NR2 is raised to end level with R. XM15, XM7 and XM8 take both ends up.
@@ -546,7 +558,7 @@ set trunks {
     vbpc 29.00 follower_gate 30.30 sense_filtered 45.50 vbp 13.50
     drain_a 17.80 drain_b 14.55 sense 8.85 mirror 6.20
     start 23.35 cascode_ref 43.65 tap_a 9.50 tap_b 15.20 vbn 15.85 tail 27.35
-    degen 24.05 gate_n 25.95
+    degen 24.05 gate_n 25.95 boost_sense 33.00 boost 34.00 release 35.00
 }
 set supplies {vss {12.5 58.0} vdd {19.5 56.5}}
 set supplywidth 1.0
@@ -555,7 +567,7 @@ set supplywidth 1.0
 # Each top plate leaves on TopMetal1 for a point on its net's column, and each
 # bottom plate sits with its edge over a supply column.
 set capacitors {
-    XC2 20 19.2 10.0 follower_gate 30.3 32.7 vdd 19.5 20.6
+    XC2 10 19.2 10.0 follower_gate 30.3 32.7 vdd 19.5 20.6
     XC1 10 47.2 62.0 sense_filtered 45.5 67.6 vss 58.0 67.6
     XC3 10 1.6 60.0 vbpc 29.0 65.6 vss 12.5 65.6
 }
