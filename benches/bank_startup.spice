@@ -3,13 +3,9 @@ bank bias start-up from a supply ramp, 64 columns
 .include @header@
 .include @netlist@
 
-* RAMP AND READING TIMES
-* vdd crosses 1.08 V at tramp x 1.08 / vdd; the bank is read 5 us later and
-* once more 20 us after the ramp ends
+* RAMP
 .param tramp=@tramp@
-.csparam crossing = {tramp * 1.08 / vdd}
-.csparam reading = {tramp * 1.08 / vdd + 5u}
-.csparam settled = {tramp + 20u}
+.csparam settled = {@settled@}
 
 * SUPPLIES
 Vdd vdd 0 PWL(0 0 {tramp} {vdd})
@@ -41,56 +37,16 @@ let largest = stop / 2000
 tran $&largest $&stop 0 $&largest
 
 * TAIL CURRENTS AND VTRACK
+* enkolo.startup reads them 5 us after the crossing and once settled
 let tail_first = @tail_first@
 let tail_last = @tail_last@
 let tail_reference = @tail_reference@
+let vtrack_first = v(vtrack_@first@)
+let vtrack_last = v(vtrack_@last@)
+let vtrack_reference = v(reference_vtrack)
+let stack_margin = v(vdd) - v(vtrack_@first@) - @stack_vdss@
 set wr_singlescale
 set wr_vecnames
-wrdata bank_startup_wave.txt v(vdd) v(vbp) v(vbpc) v(vbn) tail_first tail_last v(vtrack_@first@) v(vtrack_@last@)
-meas tran supply_at_reading find v(vdd) at=$&reading
-meas tran tail_forced find tail_reference at=$&settled
-meas tran vtrack_forced find v(reference_vtrack) at=$&settled
-meas tran first_tail_reading find tail_first at=$&reading
-meas tran first_tail_settled find tail_first at=$&settled
-meas tran first_vtrack_reading find v(vtrack_@first@) at=$&reading
-meas tran first_vtrack_settled find v(vtrack_@first@) at=$&settled
-meas tran last_tail_reading find tail_last at=$&reading
-meas tran last_tail_settled find tail_last at=$&settled
-meas tran last_vtrack_reading find v(vtrack_@last@) at=$&reading
-meas tran last_vtrack_settled find v(vtrack_@last@) at=$&settled
-
-* TRACKING-STACK MARGIN
-let stack_margin = v(vdd) - v(vtrack_@first@) - @stack_vdss@
-meas tran stack_margin_v find stack_margin at=$&settled
-
-* ERRORS
-* each column against its own settled value and the settled value against the
-* forced-start reference; the worst of the eight is the figure
-let first_tail_error_pct = abs(first_tail_reading / first_tail_settled - 1) * 100
-let first_vtrack_error_pct = abs(first_vtrack_reading / first_vtrack_settled - 1) * 100
-let last_tail_error_pct = abs(last_tail_reading / last_tail_settled - 1) * 100
-let last_vtrack_error_pct = abs(last_vtrack_reading / last_vtrack_settled - 1) * 100
-let first_tail_mismatch_pct = abs(first_tail_settled / tail_forced - 1) * 100
-let first_vtrack_mismatch_pct = abs(first_vtrack_settled / vtrack_forced - 1) * 100
-let last_tail_mismatch_pct = abs(last_tail_settled / tail_forced - 1) * 100
-let last_vtrack_mismatch_pct = abs(last_vtrack_settled / vtrack_forced - 1) * 100
-let errors = vector(8)
-let errors[0] = first_tail_error_pct
-let errors[1] = first_vtrack_error_pct
-let errors[2] = last_tail_error_pct
-let errors[3] = last_vtrack_error_pct
-let errors[4] = first_tail_mismatch_pct
-let errors[5] = first_vtrack_mismatch_pct
-let errors[6] = last_tail_mismatch_pct
-let errors[7] = last_vtrack_mismatch_pct
-let bias_error_pct = vecmax(errors)
-let tail_settled_ua = first_tail_settled * 1e6
-echo tail_settled_ua = $&tail_settled_ua
-echo first_tail_error_pct = $&first_tail_error_pct
-echo first_vtrack_error_pct = $&first_vtrack_error_pct
-echo last_tail_error_pct = $&last_tail_error_pct
-echo last_vtrack_error_pct = $&last_vtrack_error_pct
-echo tail_mismatch_pct = $&first_tail_mismatch_pct
-echo bias_error_pct = $&bias_error_pct
+wrdata bank_startup_wave.txt tail_first tail_last tail_reference vtrack_first vtrack_last vtrack_reference stack_margin v(vdd) v(vbp) v(vbpc) v(vbn)
 .endc
 .end

@@ -11,13 +11,17 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import netlist
-from .spice import BenchError, run_ngspice, signoff_environment
+from .spice import BenchError, read_table, run_ngspice, signoff_environment
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE_TEMPLATE = ROOT / "benches" / "startup.spice"
 BANK_TEMPLATE = ROOT / "benches" / "bank_startup.spice"
 COLUMNS = ("xcolumn.xcore", "xreference.xcore")
+READING = 5e-6    # after vdd crosses 1.08 V
+SETTLED = 20e-6   # after the ramp ends
 
 
 def tail_devices(devices, tail):
@@ -85,13 +89,51 @@ def bank_probes(text, count):
     }
 
 
-def deck(netlist_path, header, tramp, bank=0):
+def reading_times(tramp, vdd):
+    """When the bank is read and when it counts as settled, s."""
+    return tramp * 1.08 / vdd + READING, tramp + SETTLED
+
+
+def bank_errors(table, reading, settled):
+    """Errors of the first and last column in percent, from the deck's wrdata table.
+
+    Each column's tail current and vtrack at the reading against their settled
+    values, and the settled values against the forced-start reference. A column
+    that never starts reads its dead state at both times, which the reference
+    catches. bias_error_pct is the worst of them.
+    """
+    time, vectors = read_table(table)
+    if time[0] > reading or time[-1] < settled:
+        raise BenchError(f"{table}: the run does not cover {reading:.3g} to {settled:.3g} s")
+    try:
+        def at(name, when):
+            return float(np.interp(when, time, vectors[name]))
+
+        figures = {}
+        for quantity in ("tail", "vtrack"):
+            forced = at(f"{quantity}_reference", settled)
+            for column in ("first", "last"):
+                final = at(f"{quantity}_{column}", settled)
+                if final <= 0 or forced <= 0:
+                    raise BenchError(f"{table}: {quantity} of the {column} column or the reference is not positive")
+                figures[f"{column}_{quantity}_error_pct"] = abs(at(f"{quantity}_{column}", reading) / final - 1) * 100
+                figures[f"{column}_{quantity}_mismatch_pct"] = abs(final / forced - 1) * 100
+        figures["tail_settled_ua"] = at("tail_first", settled) * 1e6
+        figures["stack_margin_v"] = at("stack_margin", settled)
+    except KeyError as error:
+        raise BenchError(f"{table}: vector {error} is missing") from None
+    figures["bias_error_pct"] = max(value for name, value in figures.items() if name.endswith("_pct"))
+    return figures
+
+
+def deck(netlist_path, header, tramp, bank=0, vdd=None):
     """The start-up deck for the core, or for a bank of that many columns."""
     text = netlist_path.read_text()
     if bank:
         if bank < 2:
             raise BenchError("a bank needs at least two columns")
         template, fields = BANK_TEMPLATE, bank_probes(text, bank)
+        fields["@settled@"] = f"{reading_times(netlist.value(tramp), float(vdd))[1]:.6g}"
     else:
         template, fields = CORE_TEMPLATE, core_probes(text)
     deck_text = template.read_text()
@@ -109,13 +151,18 @@ def main(argv=None):
                         help="OTAs with their own local_bias on one bank_bias")
     arguments = parser.parse_args(argv)
     try:
-        folder, header, netlist_path, corner = signoff_environment("tramp")
-        name = "bank_startup" if arguments.bank else "startup"
-        log = run_ngspice(folder, name, deck(netlist_path, header, corner["tramp"], arguments.bank))
-    except (BenchError, OSError) as error:
+        folder, header, netlist_path, corner = signoff_environment("tramp", "vdd")
+        if not arguments.bank:
+            print(run_ngspice(folder, "startup", deck(netlist_path, header, corner["tramp"])))
+            return 0
+        run_ngspice(folder, "bank_startup", deck(netlist_path, header, corner["tramp"], arguments.bank, corner["vdd"]))
+        reading, settled = reading_times(netlist.value(corner["tramp"]), float(corner["vdd"]))
+        figures = bank_errors(folder / "bank_startup_wave.txt", reading, settled)
+    except (BenchError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(log)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
     return 0
 
 
