@@ -33,7 +33,7 @@ Xreference_adc reference_out 0 cap_cmim w=25.7u l=25.7u
 set num_threads=1
 save v(vdd) v(vbp) v(vbpc) v(vbn) v(vtrack_@first@) v(vtrack_@last@) v(reference_vtrack) @saves@
 let stop = settled + 0.5e-6
-let largest = stop / 2000
+let largest = stop / 1000
 tran $&largest $&stop 0 $&largest
 
 * TAIL CURRENTS AND VTRACK

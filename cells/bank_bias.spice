@@ -15,27 +15,28 @@ XR3 drain_b tap_b vss rppd w=0.5u l=98u b=0
 XR4 tap_b bottom_b vss rppd w=0.5u l=71u b=0
 XM6 bottom_b gate_n degen vss sg13_lv_nmos w=32u l=1u ng=32   ; K = 4
 XR5 degen vss vss rppd w=0.5u l=19.3u b=0                     ; sets 5 uA per branch
-XR6 drain_b drain_a vss rppd w=0.5u l=100u b=0                ; about 52k, see below
+XR6 drain_b drain_a vss rppd w=0.5u l=100u b=0                ; about 52k, lowers the multiplier's gain for a bank of one
 
 * AMPLIFIER
-* vbp of a full bank carries 48 pF of tail gates, the loop's dominant pole. The
-* amplifier runs at 6.25 uA so that the loop settles in well under a microsecond there.
+* vbp of a full bank carries 48 pF of tail gates, the loop's dominant pole, so the
+* amplifier runs at about 6 uA to keep the loop's time constant under 0.8 us there.
 XM7 mirror tap_b tail vss sg13_lv_nmos w=4u l=1u
 XM8 vbp tap_a tail vss sg13_lv_nmos w=4u l=1u
 XM9 mirror mirror vdd vdd sg13_lv_pmos w=2.5u l=2u           ; unit density, so no systematic offset
 XM10 vbp mirror vdd vdd sg13_lv_pmos w=2.5u l=2u
-XM11 tail gate_n vss vss sg13_lv_nmos w=10u l=1u ng=10        ; 6.25 uA
+XM11 tail gate_n vss vss sg13_lv_nmos w=10u l=1u ng=10        ; 5.7 uA at tt
 XM12 vdd vbp vdd vdd sg13_lv_pmos w=10u l=10u ng=2            ; 1.1 pF to vdd for a bank of one
 
 * BOOST
-* While vbp is far above its level, XM8 takes the whole tail and XM7's current in
-* XM41 falls below the sink XM42, so boost_sense drops and XM43 feeds the boost
-* mirror. It pulls vbp and vbpc down and vbn up, and stands idle in a settled loop.
+* While the multiplier runs below its current, XM8 takes the whole tail and XM7's
+* share, copied by XM41, falls below the sink XM42. boost_sense then drops and XM43
+* feeds a mirror that pulls vbp and vbpc down, while XM47 lifts the gate line. In a
+* settled loop XM41 holds boost_sense near vdd and the boost carries no current.
 XM41 boost_sense mirror vdd vdd sg13_lv_pmos w=2.5u l=2u      ; copy of XM9
-XM42 boost_sense gate_n vss vss sg13_lv_nmos w=2u l=1u ng=2
-XM43 boost boost_sense vdd vdd sg13_lv_pmos w=1u l=4u
+XM42 boost_sense gate_n vss vss sg13_lv_nmos w=2u l=1u ng=2    ; 1.9 uA at tt, two thirds of XM7's share
+XM43 boost boost_sense vdd vdd sg13_lv_pmos w=1u l=4u          ; 6 to 9 uA when on
 XM44 boost boost vss vss sg13_lv_nmos w=1u l=1u
-XM45 vbp boost vss vss sg13_lv_nmos w=4u l=1u ng=4
+XM45 vbp boost vss vss sg13_lv_nmos w=4u l=1u ng=4             ; 28 to 43 uA, 48 pF slews about 0.7 V/us
 XM46 vbpc boost vss vss sg13_lv_nmos w=4u l=1u ng=4
 XM47 vbn boost_sense vdd vdd sg13_lv_pmos w=0.5u l=1u
 
@@ -57,8 +58,8 @@ XM22 cascode_ref sense_filtered vss vss sg13_lv_nmos w=1u l=4u
 XM23 follower_gate vbp vdd vdd sg13_lv_pmos w=0.3u l=6u
 XM24 follower_gate follower_gate cascode_ref vss sg13_lv_nmos w=1u l=1u
 XM25 vdd follower_gate vbpc vss sg13_lv_nmos w=10u l=1u ng=10 ; same 1u fingers as XM24
-XM26 vbpc sense_filtered vss vss sg13_lv_nmos w=3u l=4u ng=3  ; 1.8 uA pull-down
-XC2 follower_gate vdd cap_cmim w=10u l=10u
+XM26 vbpc sense_filtered vss vss sg13_lv_nmos w=3u l=4u ng=3  ; 2.1 uA pull-down at tt
+XC2 follower_gate vdd cap_cmim w=10u l=10u                    ; small, so follower_gate falls with vbp at start-up
 XC3 vbpc vss cap_cmim w=10u l=10u
 
 * GATE LINE
@@ -69,12 +70,17 @@ XM33 vbn vbp vdd vdd sg13_lv_pmos w=2u l=2u                   ; one unit, 2.5 uA
 XM34 vbn vbn vsn vss sg13_lv_nmos w=2u l=8u ng=2              ; long to hold the ratio over drain voltage
 
 * START-UP
-XM30 start vss vdd vdd sg13_lv_pmos w=0.15u l=6u
+* XM30's current in the diode XM52 is mirrored 20 times into kicks on vbp and vbpc.
+* vbpc must come down with vbp, because the multiplier's cascodes stay off until
+* it does. The kick fades as XM51 takes XM30's current away, once a 0.2 unit on vbp
+* carries about half its final current, whether or not the multiplier runs yet.
+* XM31 lets go as well once the multiplier runs.
+XM30 start vss vdd vdd sg13_lv_pmos w=0.15u l=6u              ; 1 uA at tt
 XM52 start start vss vss sg13_lv_nmos w=1u l=2u
-XM32 vbp start vss vss sg13_lv_nmos w=20u l=2u ng=4
-XM48 vbpc start vss vss sg13_lv_nmos w=20u l=2u ng=4
+XM32 vbp start vss vss sg13_lv_nmos w=20u l=2u ng=4           ; 30 to 35 uA
+XM48 vbpc start vss vss sg13_lv_nmos w=20u l=2u ng=4          ; pulls vbpc down past the follower
 XM31 start gate_n vss vss sg13_lv_nmos w=4u l=1u ng=4
-XM49 release vbp vdd vdd sg13_lv_pmos w=0.4u l=2u              ; 0.2 unit
+XM49 release vbp vdd vdd sg13_lv_pmos w=0.4u l=2u             ; 0.2 unit, 0.66 uA at tt
 XM50 release release vss vss sg13_lv_nmos w=1u l=2u
 XM51 start release vss vss sg13_lv_nmos w=3u l=2u ng=3
 
