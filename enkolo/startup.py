@@ -21,7 +21,7 @@ CORE_TEMPLATE = ROOT / "benches" / "startup.spice"
 BANK_TEMPLATE = ROOT / "benches" / "bank_startup.spice"
 COLUMNS = ("xcolumn.xcore", "xreference.xcore")
 READING = 5e-6    # after vdd crosses 1.08 V
-SETTLED = 15e-6   # after the ramp ends
+SETTLED = 12e-6   # after the ramp ends
 
 
 def tail_devices(devices, tail):

@@ -39,7 +39,7 @@ def settled_bank(**changes):
 def test_reading_is_5_us_after_the_crossing():
     reading, settled = startup.reading_times(1e-6, 1.08)
     assert reading == pytest.approx(6e-6)
-    assert settled == pytest.approx(16e-6)
+    assert settled == pytest.approx(13e-6)
     assert startup.reading_times(1e-6, 1.32)[0] == pytest.approx(1.08 / 1.32 * 1e-6 + 5e-6)
 
 
@@ -104,7 +104,7 @@ def test_bank_deck_has_every_column_and_probes_the_first_and_last(tmp_path):
     assert tail_first.count("@n.xota_0.xmtc") == 6
     assert "@n.xota_3.xmtc1.nsg13_lv_pmos[ids]" in text
     assert "v(vtrack_3)" in text and "@n.xlocal_0.xmt1.nsg13_lv_pmos[vdss]" in text
-    assert ".csparam settled = {1.6e-05}" in text
+    assert ".csparam settled = {1.3e-05}" in text
 
 
 def test_bank_deck_refuses_a_netlist_without_tails(tmp_path):
