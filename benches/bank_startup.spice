@@ -19,8 +19,8 @@ Xbank_bias vdd 0 vbp vbpc vbn 0 bank_bias
 @columns@
 
 * FORCED-START REFERENCE
-* a bank of one on a steady supply, with vbp held low during its operating point,
-* so its bias starts in the running state whatever the start-up circuit does
+* a bank of one on a steady supply whose vbp starts at 0.3 V, so its bias starts in
+* the running state whatever the start-up circuit does
 Xreference_bias vdd_steady 0 reference_vbp reference_vbpc reference_vbn 0 bank_bias
 Xreference_local vdd_steady 0 reference_vbn 0 vcm vdd_steady reference_rst reference_rst_b
 + reference_vbp_out reference_vtrack local_bias
@@ -34,7 +34,10 @@ set num_threads=1
 save v(vdd) v(vbp) v(vbpc) v(vbn) v(vtrack_@first@) v(vtrack_@last@) v(reference_vtrack) @saves@
 let stop = settled + 0.5e-6
 let largest = stop / 1000
-tran $&largest $&stop 0 $&largest
+* The transient starts from uic. The operating point of 64 columns at 0 V fails its
+* gmin and source stepping and costs about a third of the run; with uic every node
+* starts at 0 V, as the ramping supply does, and reference_vbp at its initial value.
+tran $&largest $&stop 0 $&largest uic
 
 * TAIL CURRENTS AND VTRACK
 * enkolo.startup reads them 5 us after the crossing and once settled
