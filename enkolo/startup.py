@@ -42,8 +42,8 @@ def current(devices, prefix):
     return " + ".join(f"abs({device.probe(prefix)})" for device in devices)
 
 
-def core_probes(text):
-    devices, _ = netlist.flatten(text, "core")
+def probes(netlist_path):
+    devices, _ = netlist.flatten(netlist_path.read_text(), "core")
     tail = tail_devices(devices, netlist.inner_net(devices, "xota_tail"))
     stack = stack_device(devices, netlist.inner_net(devices, "xlocal_bias_track_gate"))
     saved = [device.probe(prefix) for prefix in COLUMNS for device in tail]
@@ -68,7 +68,8 @@ def bank_columns(count):
     return "\n".join(lines)
 
 
-def bank_probes(text, count):
+def bank_probes(netlist_path, count):
+    text = netlist_path.read_text()
     ota, _ = netlist.flatten(text, "ota")
     local, _ = netlist.flatten(text, "local_bias")
     tail = tail_devices(ota, netlist.inner_net(ota, "tail"))
@@ -128,14 +129,13 @@ def bank_errors(table, reading, settled):
 
 def deck(netlist_path, header, tramp, bank=0, vdd=None):
     """The start-up deck for the core, or for a bank of that many columns."""
-    text = netlist_path.read_text()
     if bank:
         if bank < 2:
             raise BenchError("a bank needs at least two columns")
-        template, fields = BANK_TEMPLATE, bank_probes(text, bank)
+        template, fields = BANK_TEMPLATE, bank_probes(netlist_path, bank)
         fields["@settled@"] = f"{reading_times(netlist.value(tramp), float(vdd))[1]:.6g}"
     else:
-        template, fields = CORE_TEMPLATE, core_probes(text)
+        template, fields = CORE_TEMPLATE, probes(netlist_path)
     deck_text = template.read_text()
     fields.update({"@header@": str(header), "@netlist@": str(netlist_path), "@root@": str(ROOT), "@tramp@": tramp})
     for field, value in fields.items():
