@@ -159,9 +159,9 @@ mos XM15 w 0.15 l 20 gate vdd polycov 50 columns {sense:u sense_filtered:u}
 mos XM25 w 1 l 1 nf 10 up vdd down vbpc gate follower_gate
 mos XM7 w 4 l 1 gate tap_b columns {mirror:u tail:u}
 mos XM8 w 4 l 1 gate tap_a columns {vbp:u tail:u}
-mos XM32 w 5 l 2 nf 4 up vbp down vss gate start
-mos XM48 w 5 l 2 nf 4 up vbpc down vss gate start
-mos XM52 w 1 l 2 up start down vss gate start
+mos XM32 w 5 l 2 up vbp down vss gate start
+mos XM48 w 5 l 2 up vbpc down vss gate start
+mos XM52 w 1 l 8 up start down vss gate start
 mos XM50 w 1 l 2 up release down vss gate release
 mos XM51 w 1 l 2 nf 3 up start down vss gate release
 
