@@ -28,17 +28,17 @@ kept in git. The switches and capacitors of the column stay schematic.
      - 154.77
      - 4643
    * - bank_bias
-     - 65.40
-     - 82.98
-     - 5427
+     - 75.48
+     - 91.98
+     - 6943
    * - local_bias
      - 64.93
      - 101.17
      - 6569
    * - core
-     - 177.83
+     - 187.91
      - 154.77
-     - 27523
+     - 29083
 
 Sizes are read from the GDS of this version. The core's area is also the
 figure core.area_um2 of ``signoff run signoff/core.toml``.
