@@ -1,9 +1,9 @@
 units microns
 drc off
 
-# Start from an empty cell, never from the last run's bias.mag.
-file delete -force bias.mag
-load bias
+# Start from an empty cell, never from the last run's local_bias.mag.
+file delete -force local_bias.mag
+load local_bias
 
 # GEOMETRY HELPERS
 proc snap {value} {
@@ -73,118 +73,68 @@ proc add {name spec} {
 }
 
 proc mos {name args} {
-    add $name [dict merge [dict create nf 1 right 0 polycov 100] $args]
-}
-
-proc res {name args} {
-    add $name [dict merge [dict create right 0] $args]
-}
-
-set chains {}
-proc chain {name segments side first last} {
-    global chains
-    lappend chains [list $name $segments $side $first $last]
+    add $name [dict merge [dict create nf 1 right 0 polycov 100 jog 0] $args]
 }
 
 # PMOS
-row P1 pmos 0.6 C0 C1
-mos XM12 w 5 l 10 nf 2 gate vbp columns {vdd:d vdd:d vdd:d}
-mos XM30 w 0.15 l 30 up start down vdd gate vss polycov 50
-mos XM16 w 0.15 l 0.2 nf 6 gate cascode_ref \
-    columns {vdd:d - - - - - cascode_ref:u}
-
 # XMT1 (32 fingers) around XM40 (8 fingers), the middle two fingers of each row
 # being XM40; the smaller PMOS fill the rows' left ends.
 set track_columns {vdd:d vtrack:u vdd:d vtrack:u vdd:d track_gate:u \
     vdd:d vtrack:u vdd:d vtrack:u vdd:d}
-row P2 pmos 0.6 C1 C2
-mos XM1 w 2 l 2 nf 2 up inner_a down vdd gate vbp
-mos XM3 w 2 l 2 nf 2 up inner_b down vdd gate vbp
-mos XM4 w 2 l 0.5 nf 2 up inner_b down drain_b gate vbpc
-mos XM2 w 2 l 0.5 nf 2 up inner_a down drain_a gate vbpc
-mos XMT1_1 w 2 l 4 nf 10 gate track_gate columns $track_columns right 1
-
-row P3 pmos 0.6 C2 C3
-mos XM9 w 0.4 l 2 up mirror down vdd gate mirror
-mos XM10 w 0.4 l 2 up vbp down vdd gate mirror
-mos XM13 w 0.4 l 2 up sense down vdd gate vbp
-mos XM33 w 2 l 2 up vbn_out down vdd gate vbp
-mos XMT1_2 w 2 l 4 nf 10 gate track_gate columns $track_columns right 1
-
-row P4 pmos 0.6 C3 C4
+row P1 pmos 0.6 C0 C1
 mos XM36 w 2 l 2 up vbp_out down vdd gate vbp_out
 mos XM37 w 2 l 2 up track_sense down vdd gate vbp_out
-mos XM23 w 0.3 l 6 up follower_gate down vdd gate vbp
+mos XMT1_1 w 2 l 4 nf 10 gate track_gate columns $track_columns right 1
+
+row P2 pmos 0.6 C1 C2
+mos XMT1_2 w 2 l 4 nf 10 gate track_gate columns $track_columns right 1
+
+row P3 pmos 0.6 C2 C3
 mos XMT1_3 w 2 l 4 nf 10 gate track_gate columns $track_columns right 1
 
-row P5 pmos 0.6 C4 C5
+# RESET BUFFERS
+# The PMOS sit under the NMOS, in the same order, so each net crosses C4 once.
+row P4 pmos 0.6 C3 C4
+mos XS1P w 1 l 0.13 jog 0.6 gate rst_in columns {sharp_b:u vdd:d}
+mos XS2P w 3 l 0.13 jog 0.6 gate sharp_b columns {sharp:u vdd:d}
+mos XI1P w 1.4 l 0.13 jog 0.6 gate sharp columns {rst_in_b:u vdd:d}
+mos XI2P w 4 l 0.13 jog 0.6 gate rst_in_b columns {rst:u vdd:d}
+mos XPP w 0.8 l 0.13 jog 0.6 gate vss columns {rst_pass:u sharp:d}
+mos XI3P w 4 l 0.13 jog 0.6 gate rst_pass columns {rst_b:u vdd:d}
+mos XLP w 0.3 l 0.13 jog 0.6 gate rst columns {vdd:d vdd:d}
 mos XMT1_4 w 2 l 4 nf 10 gate track_gate columns $track_columns right 1
 
-# MULTIPLIER MIRROR
-# XM5 (a) and XM6 (b) as nf 4 units in the order b b a b b b b a b b.
-row N3 nmos 0.6 C5 C6
-foreach unit {1 2 3 4 5 6 7 8 9 10} {
-    if {$unit == 3 || $unit == 8} {
-        mos XM5_$unit w 1 l 1 nf 4 up gate_n down vss gate gate_n
-    } else {
-        mos XM6_$unit w 1 l 1 nf 4 up bottom_b down degen gate gate_n
-    }
-}
+row N1 nmos 0.6 C4 C5
+mos XS1N w 0.5 l 0.13 jog 0.6 gate rst_in columns {sharp_b:u vss:d}
+mos XS2N w 1.5 l 0.13 jog 0.6 gate sharp_b columns {sharp:u vss:d}
+mos XI1N w 0.7 l 0.13 jog 0.6 gate sharp columns {rst_in_b:u vss:d}
+mos XI2N w 2 l 0.13 jog 0.6 gate rst_in_b columns {rst:u vss:d}
+mos XPN w 0.4 l 0.13 jog 0.6 gate vdd columns {rst_pass:u sharp:d}
+mos XI3N w 2 l 0.13 jog 0.6 gate rst_pass columns {rst_b:u vss:d}
+mos XLN w 0.15 l 4 gate rst polycov 50 columns {vss:d vss:d}
+mos XM35 w 1 l 8 up vbp_out down vsn gate vbn
 
-# RESISTORS
-# Segment lengths add up to the schematic's l: 4 x 17.75, 5 x 19.6, 5 x 20, 1 x 19.3.
-row R res 0.6 C6 C9
-res XR24 l 17.75 nx 8
-res XR13 l 19.6 nx 10
-res XR6 l 20 nx 5
-res XR5 l 19.3 nx 1
-chain XR2 {0 1 2 3} bottom tap_a gate_n
-chain XR4 {4 5 6 7} bottom tap_b bottom_b
-chain XR1 {8 9 10 11 12} bottom tap_a drain_a
-chain XR3 {13 14 15 16 17} bottom tap_b drain_b
-chain XR6 {18 19 20 21 22} top drain_b drain_a
-chain XR5 {23} top degen vss
-
-# NMOS BESIDE THE RESISTORS
-row NR1 nmos 24.4 C6 C7
-mos XM11 w 1 l 1 nf 2 up tail down vss gate gate_n
-mos XM31 w 1 l 1 up start down vss gate gate_n
-mos XM32 w 1 l 4 up vbp down vss gate start
-mos XM24 w 1 l 1 up follower_gate down cascode_ref gate follower_gate
-mos XM14 w 1 l 4 up sense down vss gate sense
-mos XM22 w 1 l 4 up cascode_ref down vss gate sense_filtered
-
-row NR2 nmos 24.4 C7 C8
-mos XM34 w 1 l 8 nf 2 up vbn_out down vss gate vbn_out
-mos XM35 w 1 l 8 up vbp_out down vss gate vbn_out
-mos XM26 w 1 l 4 nf 3 up vbpc down vss gate sense_filtered
-
-row NR3 nmos 24.4 C8 C9
+# NMOS MIRRORS
+row N2 nmos 0.6 C5 C6
 mos XM38 w 1 l 8 nf 2 up sense_low down vss gate track_sense
 mos XM39 w 1 l 8 nf 2 up gate_low down vss gate track_sense
-mos XMT3 w 4.5 l 2 gate vtrack columns {vtrack:u mt2:u} right 1
+mos XMT3 w 5.2 l 2 gate vtrack columns {vtrack:u mt2:u} right 1
 
-# CASCODE BIAS, AMPLIFIER PAIR AND TRACKING REPLICA
-row N4 nmos 0.6 C9 C10
-mos XM15 w 0.15 l 20 gate vdd polycov 50 columns {sense:u sense_filtered:u}
-mos XM25 w 1 l 1 nf 10 up vdd down vbpc gate follower_gate
+# TRACKING REPLICA
+# XMT2 sits at the top right, where the core places it level with the OTA's M6,
+# and XMT3 stands right below XMT2C, turned as the OTA's Rz devices are.
+row N3 nmos 0.6 C6 C7
 mos XM38C w 4 l 1 nf 4 up track_sense down sense_low gate track_sense
 mos XM39C w 4 l 1 nf 4 up track_gate down gate_low gate track_sense
-mos XM7 w 4 l 1 gate tap_b columns {mirror:u tail:u}
-mos XM8 w 4 l 1 gate tap_a columns {vbp:u tail:u}
 mos XMT2 w 1 l 1 up mt2_low down vss gate mt2 right 1
 mos XMT2C w 5 l 0.5 nf 2 gate mt2 columns {mt2_low:u mt2:d mt2_low:u} right 1
 
 # VERTICAL ORDER
-# PMOS at the bottom puts XMT2 top right and high enough to face the OTA's M6 with the
-# block inside the OTA's height. NR3 is raised to end level with R, and XMT3 is then
-# 10.9 um below XMT2 as long as C9 holds nine tracks. XMT3, XM15, XM7 and XM8 take both
-# ends up for that.
-set vertical {C0 P1 C1 P2 C2 P3 C3 P4 C4 P5 C5 N3 C6 NR1 +R C7 NR2 C8 NR3 ^R C9 N4 C10}
-set pins {vbp C1 vbpc C8 vbp_out C8 vtrack C5}
-set rails {vdd C0 vss C10}
-set bulk {nmos vss res vss pmos vdd}
-
+set vertical {C0 P1 C1 P2 C2 P3 C3 P4 C4 N1 C5 N2 C6 N3 C7}
+set pins {vtrack C4 vbp_out C5 rst C4 rst_b C4}
+set leftpins {vbn C5 vsn C4 rst_in C4}
+set rails {vdd C0 vss C7}
+set bulk {nmos vss pmos vdd}
 # DEVICE CELLS
 set made [dict create]
 proc make {gencell args} {
@@ -201,41 +151,25 @@ dict for {rowname rowspec} $rows {
     set kind [dict get $rowspec kind]
     foreach spec [dict get $rowspec devices] {
         set name [dict get $spec name]
-        if {$kind eq "res"} {
-            set cell [make rppd w 0.5 l [dict get $spec l] nx [dict get $spec nx] \
-                bar 0 guard 0 vias 0]
-            set area [bounds $cell]
-            set heads {}
-            set nx [dict get $spec nx]
-            for {set index 0} {$index < $nx} {incr index} {
-                if {$nx == 1} {set suffix ""} else {set suffix _$index}
-                set top [center R1$suffix]
-                set bottom [center R2$suffix]
-                lappend heads [list [lindex $top 0] [lindex $top 1] [lindex $bottom 1]]
-            }
-            dict set geometry $name [dict create cell $cell area $area heads $heads]
-        } else {
-            set model [expr {$kind eq "nmos" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-            set nf [dict get $spec nf]
-            # One finger gets conn_gates 0, because the generator clears it only in a
-            # local variable and would still draw a Metal1 bar from drain to source.
-            set cell [make $model w [dict get $spec w] l [dict get $spec l] nf $nf \
-                topc 1 botc 0 conn_gates [expr {$nf > 1}] viasrc 0 viadrn 0 viagate 0 guard 0 \
-                polycov [dict get $spec polycov]]
-            set area [bounds $cell]
-            if {$nf == 1} {set first [center D]; set second [center S]} \
-                else {set first [center D0]; set second [center S1]}
-            set gate [center G]
-            dict set geometry $name [dict create cell $cell area $area \
-                column [lindex $first 0] pitch [expr {[lindex $second 0] - [lindex $first 0]}] \
-                contact [lindex $first 1] gate [lindex $gate 1]]
-        }
+        set model [expr {$kind eq "nmos" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+        set nf [dict get $spec nf]
+        # One finger gets conn_gates 0, because the generator clears it only in a
+        # local variable and would still draw a Metal1 bar from drain to source.
+        set cell [make $model w [dict get $spec w] l [dict get $spec l] nf $nf \
+            topc 1 botc 0 conn_gates [expr {$nf > 1}] viasrc 0 viadrn 0 viagate 0 guard 0 \
+            polycov [dict get $spec polycov]]
+        set area [bounds $cell]
+        if {$nf == 1} {set first [center D]; set second [center S]} \
+            else {set first [center D0]; set second [center S1]}
+        set gate [center G]
+        dict set geometry $name [dict create cell $cell area $area \
+            column [lindex $first 0] pitch [expr {[lindex $second 0] - [lindex $first 0]}] \
+            contact [lindex $first 1] gate [lindex $gate 1]]
     }
 }
-load bias
-
+load local_bias
 # HORIZONTAL PLACEMENT
-# Devices pack left to right 0.6 apart; resistor cells keep the 0.98 segment pitch.
+# Devices pack left to right 0.6 apart.
 proc width {name} {
     global geometry
     set area [dict get $geometry $name area]
@@ -249,10 +183,9 @@ proc height {name} {
 
 set right 0
 dict for {rowname rowspec} $rows {
-    set gap [expr {[dict get $rowspec kind] eq "res" ? 0.48 : 0.6}]
     set x [dict get $rowspec x]
     foreach spec [dict get $rowspec devices] {
-        set x [expr {$x + [width [dict get $spec name]] + $gap}]
+        set x [expr {$x + [width [dict get $spec name]] + 0.6 + [dict get $spec jog]}]
     }
     set right [expr {max($right, $x)}]
 }
@@ -260,14 +193,13 @@ set edge [snap [expr {$right + 0.6}]]
 
 set place [dict create]
 dict for {rowname rowspec} $rows {
-    set gap [expr {[dict get $rowspec kind] eq "res" ? 0.48 : 0.6}]
     set x [dict get $rowspec x]
     set top 0
     foreach spec [dict get $rowspec devices] {
         set name [dict get $spec name]
         if {[dict get $spec right]} continue
         dict set place $name [snap $x]
-        set x [expr {$x + [width $name] + $gap}]
+        set x [expr {$x + [width $name] + 0.6 + [dict get $spec jog]}]
         set top [expr {max($top, [height $name])}]
     }
     set x [expr {$edge - 0.6}]
@@ -276,7 +208,7 @@ dict for {rowname rowspec} $rows {
         if {![dict get $spec right]} continue
         set x [expr {$x - [width $name]}]
         dict set place $name [snap $x]
-        set x [expr {$x - $gap}]
+        set x [expr {$x - 0.6}]
         set top [expr {max($top, [height $name])}]
     }
     dict set rows $rowname top [expr {$top + 1.4}]
@@ -370,6 +302,13 @@ proc wire_mos {spec rowspec base draw} {
     }
     if {[dict get $spec nf] == 1} {
         set x [expr {[dict get $shape column] + [dict get $shape pitch] / 2.0 + $dx}]
+        # A short gate sits too close to its drain's stub, so its via moves right
+        # on a Metal1 jog over the source.
+        set jog [dict get $spec jog]
+        if {$jog > 0} {
+            if {$draw} {rect m1 $x [expr {$gate - 0.105}] [expr {$x + $jog}] [expr {$gate + 0.105}]}
+            set x [expr {$x + $jog}]
+        }
     } else {
         set x [lindex $free 0]
         foreach candidate $free {if {abs($candidate - $middle) < abs($x - $middle)} {set x $candidate}}
@@ -378,59 +317,10 @@ proc wire_mos {spec rowspec base draw} {
     stub $above [dict get $spec gate] $x $gate up
 }
 
-proc wire_res {rowspec base draw} {
-    global geometry place chains
-    set heads {}
-    foreach spec [dict get $rowspec devices] {
-        set name [dict get $spec name]
-        set shape [dict get $geometry $name]
-        set area [dict get $shape area]
-        set dx [expr {[dict get $place $name] - [lindex $area 0]}]
-        set dy [expr {$base + 1.4 - [lindex $area 1]}]
-        if {$draw} {place_cell $name $base}
-        foreach head [dict get $shape heads] {
-            lassign $head x top bottom
-            lappend heads [list [expr {$x + $dx}] [expr {$top + $dy}] [expr {$bottom + $dy}]]
-        }
-    }
-    foreach item $chains {
-        lassign $item name segments side first last
-        set other [expr {$side eq "top" ? "bottom" : "top"}]
-        set count [llength $segments]
-        for {set index 0} {$index < $count - 1} {incr index} {
-            set joint [expr {$index % 2 == 0 ? $other : $side}]
-            set from [lindex $heads [lindex $segments $index]]
-            set to [lindex $heads [lindex $segments [expr {$index + 1}]]]
-            set y [lindex $from [expr {$joint eq "top" ? 1 : 2}]]
-            if {$draw} {rect m1 [lindex $from 0] [expr {$y - 0.13}] [lindex $to 0] [expr {$y + 0.13}]}
-        }
-        set finish [expr {$count % 2 ? $other : $side}]
-        foreach net [list $first $last] segment [list [lindex $segments 0] [lindex $segments end]] \
-            end [list $side $finish] {
-            set head [lindex $heads $segment]
-            set x [lindex $head 0]
-            set y [lindex $head [expr {$end eq "top" ? 1 : 2}]]
-            if {$net eq "vss" && $end eq "bottom"} {
-                if {$draw} {rect m1 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$base + 0.3}]}
-            } elseif {$end eq "top"} {
-                if {$draw} {via 1 $x $y 0.4 0.3}
-                stub [dict get $rowspec above] $net $x $y up
-            } else {
-                if {$draw} {via 1 $x $y 0.4 0.3}
-                stub [dict get $rowspec below] $net $x $y down
-            }
-        }
-    }
-}
-
 proc wire_row {rowname base draw} {
     global rows
     set rowspec [dict get $rows $rowname]
-    if {[dict get $rowspec kind] eq "res"} {
-        wire_res $rowspec $base $draw
-    } else {
-        foreach spec [dict get $rowspec devices] {wire_mos $spec $rowspec $base $draw}
-    }
+    foreach spec [dict get $rowspec devices] {wire_mos $spec $rowspec $base $draw}
 }
 
 # CHANNEL TRACKS
@@ -442,7 +332,7 @@ foreach item $stubs {
     lassign $item channel net x y direction
     dict lappend tracks $channel [list $net $direction]
 }
-foreach {net channel} $pins {dict lappend tracks $channel [list $net pin]}
+foreach {net channel} [concat $pins $leftpins] {dict lappend tracks $channel [list $net pin]}
 foreach {net channel} $rails {dict lappend tracks $channel [list $net rail]}
 
 set layout [dict create]
@@ -479,23 +369,10 @@ set y 0
 set base [dict create]
 set channelbase [dict create]
 set tracky [dict create]
-set previous ""
 foreach step $vertical {
-    if {[string index $step 0] eq "+"} {
-        dict set base [string range $step 1 end] [dict get $base $previous]
-        continue
-    }
-    if {[string index $step 0] eq "^"} {
-        set other [string range $step 1 end]
-        set lift [expr {max(0, [dict get $base $other] + [dict get $rows $other top] - $y)}]
-        dict set base $previous [expr {[dict get $base $previous] + $lift}]
-        set y [expr {$y + $lift}]
-        continue
-    }
     if {[dict exists $rows $step]} {
         dict set base $step $y
         set y [expr {$y + [dict get $rows $step top]}]
-        set previous $step
         continue
     }
     set start $y
@@ -511,8 +388,8 @@ foreach step $vertical {
         set last $size
     }
     set y [expr {max($y + 0.6, $start + 1.6)}]
-    # C5 also holds the well edge between the PMOS and NMOS rows.
-    if {$step eq "C5"} {set y [expr {max($y, $start + 3.0)}]}
+    # C4 also holds the well edge between the PMOS and NMOS rows.
+    if {$step eq "C4"} {set y [expr {max($y, $start + 3.0)}]}
     dict set channelbase $step $start
 }
 
@@ -539,7 +416,7 @@ dict for {rowname rowspec} $rows {
 
 # One well over every PMOS row
 set wellbottom [expr {[dict get $base P1] - 0.6}]
-set welltop [expr {[dict get $channelbase C5] + 0.3}]
+set welltop [expr {[dict get $channelbase C4] + 0.3}]
 rect nwell 0 $wellbottom $edge $welltop
 
 # TRACKS AND STUBS
@@ -568,29 +445,25 @@ foreach item $stubs {
 # Metal4 columns join a net's tracks in different channels. Supply columns also drop
 # onto every tap strip they cross.
 set trunks {
-    vbpc 29.00 follower_gate 30.30 sense_filtered 45.50 vbp 13.50 track_gate 43.00
-    drain_a 17.80 drain_b 14.55 sense 8.85 mirror 6.20 track_sense 32.95 vtrack 60.55
-    start 23.35 cascode_ref 43.65 tap_a 9.50 tap_b 15.20 vbn_out 15.85 tail 27.35
-    degen 24.05 vbp_out 6.85 mt2 64.35 gate_n 25.95
+    rst_in 1.4 sharp_b 2.3 sharp 3.2 rst_in_b 4.1 rst 5.0 rst_pass 5.9 rst_b 6.8 vbp_out 10.2
+    track_sense 14.0 track_gate 31.0 vtrack 52.6 mt2 55.4
 }
-set supplies {vss {12.5 58.0} vdd {19.5 56.5}}
+set supplies {vdd {8.5 40.0} vss {18.0 42.0}}
 set supplywidth 1.0
 
-# MIM CAPACITORS
-# Each top plate leaves on TopMetal1 for a point on its net's column, and each
-# bottom plate sits with its edge over a supply column.
-set capacitors {
-    XC2 20 19.2 10.0 follower_gate 30.3 32.7 vdd 19.5 20.6
-    XC1 10 47.2 62.0 sense_filtered 45.5 67.6 vss 58.0 67.6
-    XC3 10 1.6 60.0 vbpc 29.0 65.6 vss 12.5 65.6
-}
-set extra [dict create]
-foreach {name size x y top topx topy bottom bottomx bottomy} $capacitors {
-    dict lappend extra $top [list $topx $topy]
-    dict lappend extra $bottom [list $bottomx $bottomy]
-}
+# VCM DECOUPLING
+# The capacitor sits under the rows with its bottom plate's left edge over the
+# first vss column, and its top plate leaves on TopMetal1 for the vcm pin.
+set cap_size 25.7
+set cap_x 17.7
+set cap_y -29.2
+set cap_middle [expr {$cap_size / 2.0 + 0.6}]
+set cap_centery [expr {$cap_y + $cap_middle}]
+set vcm_x [expr {$cap_x + $cap_size + 3.0}]
+set extra [dict create vss [list [list 18.0 $cap_centery]]]
 
 foreach {net channel} $pins {extend $channel $net [expr {$edge - 0.5}]}
+foreach {net channel} $leftpins {extend $channel $net 0.5}
 set channelsof [dict create]
 dict for {key span} $reach {
     lassign $key channel net
@@ -657,24 +530,19 @@ dict for {net list} $supplies {
     }
 }
 
-foreach {name size x y top topx topy bottom bottomx bottomy} $capacitors {
-    set cell [make cap_cmim w $size l $size]
-    load bias
-    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
-    select cell [getcell $cell]
-    identify $name
-    set middle [expr {$size / 2.0 + 0.6}]
-    set centerx [expr {$x + $middle}]
-    set centery [expr {$y + $middle}]
-    rect m6 [expr {min($centerx, $topx) - 1.0}] [expr {$centery - 1.0}] \
-        [expr {max($centerx, $topx) + 1.0}] [expr {$centery + 1.0}]
-    rect m6 [expr {$topx - 1.0}] [expr {min($centery, $topy) - 1.0}] \
-        [expr {$topx + 1.0}] [expr {max($centery, $topy) + 1.0}]
-    pad via5 $topx $topy 0.62 0.62
-    pad m5 $topx $topy 1.0 1.0
-    via 4 $topx $topy
-    via 4 $bottomx $bottomy
-}
+set cell [make cap_cmim w $cap_size l $cap_size]
+load local_bias
+box values [snap $cap_x]um [snap $cap_y]um [snap $cap_x]um [snap $cap_y]um
+select cell [getcell $cell]
+identify XCVCM
+set centerx [expr {$cap_x + $cap_middle}]
+rect m6 [expr {$centerx - 1.0}] [expr {$cap_centery - 1.0}] [expr {$vcm_x + 1.0}] [expr {$cap_centery + 1.0}]
+pad via5 $vcm_x $cap_centery 0.62 0.62
+pad m5 $vcm_x $cap_centery 1.0 1.0
+via 4 $vcm_x $cap_centery
+via 3 $vcm_x $cap_centery
+pad m4 $vcm_x $cap_centery 0.5 0.5
+via 4 18.0 $cap_centery
 
 # Spacing check on the stub and column metals
 # A clash here is a short that only LVS would otherwise name, so it is printed with its place.
@@ -720,18 +588,34 @@ foreach {net channel} $rails {
     set y [dict get $tracky $channel $net]
     rect m3 0 [expr {$y - 1.0}] $edge [expr {$y + 1.0}]
 }
-foreach {net channel} [concat $pins $rails] {
+foreach {net channel} $leftpins {
     set y [dict get $tracky $channel $net]
-    set size [expr {$net in {vdd vss} ? 2.0 : 0.6}]
-    box values [snap [expr {$edge - 1.0}]]um [snap [expr {$y - $size / 2.0}]]um \
-        ${edge}um [snap [expr {$y + $size / 2.0}]]um
+    lassign [dict get $reach [list $channel $net]] low high
+    rect m3 0 [expr {$y - 0.3}] [expr {$high + 0.15}] [expr {$y + 0.3}]
+}
+rect m3 $vcm_x [expr {$cap_centery - 0.3}] $edge [expr {$cap_centery + 0.3}]
+
+proc port_label {net x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     label $net c metal3
     port make
 }
+foreach {net channel} [concat $pins $rails] {
+    set y [dict get $tracky $channel $net]
+    set size [expr {$net in {vdd vss} ? 2.0 : 0.6}]
+    port_label $net [expr {$edge - 1.0}] [expr {$y - $size / 2.0}] $edge [expr {$y + $size / 2.0}]
+}
+foreach {net channel} $leftpins {
+    set y [dict get $tracky $channel $net]
+    port_label $net 0 [expr {$y - 0.3}] 1.0 [expr {$y + 0.3}]
+}
+port_label vcm [expr {$edge - 1.0}] [expr {$cap_centery - 0.3}] $edge [expr {$cap_centery + 0.3}]
 
 # OUTPUT
 select top cell
-puts "bias: [box values]"
+puts "local_bias: [box values]"
+set replica_y [expr {[dict get $base N3] + 1.4 + [height XMT2] / 2.0}]
+puts "XMT2 centre: [expr {[dict get $place XMT2] + [width XMT2] / 2.0}] $replica_y"
 writeall force
-gds write bias
+gds write local_bias
 quit -noprompt
