@@ -153,13 +153,11 @@ def kick(folder):
 # THE GRADIENT
 
 def gradient(folder):
-    names = [f"{kind}_{k}_{unit}" for k in TAPS for kind, unit in (("diode", "ua"), ("track", "ua"), ("dark", "mv"))]
+    names = [f"{kind}_{k}_{unit}" for k in TAPS for kind, unit in (("local", "ua"), ("vtrack", "v"), ("dark", "mv"))]
     figures = read_figures(folder / "run.log", names)
-    diode = relative_spread_pct([figures[f"diode_{k}_ua"] for k in TAPS])
-    track = relative_spread_pct([figures[f"track_{k}_ua"] for k in TAPS])
-    print(f"diode_spread_pct = {diode:.4f}")
-    print(f"track_spread_pct = {track:.4f}")
-    print(f"local_current_spread_pct = {max(diode, track):.4f}")
+    local = relative_spread_pct([figures[f"local_{k}_ua"] for k in TAPS])
+    print(f"local_current_spread_pct = {local:.4f}")
+    print(f"vtrack_spread_mv = {spread([figures[f'vtrack_{k}_v'] for k in TAPS]) * 1e3:.4f}")
     print(f"dark_spread_mv = {spread([figures[f'dark_{k}_mv'] for k in TAPS]):.4f}")
 
 

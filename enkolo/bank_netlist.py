@@ -311,8 +311,9 @@ def kick_deck(darks=(DARK,)):
 
 
 def local_probes(k):
-    prefix = f"@n.xbank.xcolumn{k}.xlocal_bias"
-    return {"diode": f"{prefix}.xm36.nsg13_lv_pmos[ids]", "track": f"{prefix}.xmt1.nsg13_lv_pmos[ids]"}
+    # the column's source return carries only its M7 gate diode's current, and vtrack is a port,
+    # so neither needs a device name inside the drawn local_bias
+    return {"local": f"v.xbank.xcolumn{k}.vlocal#branch", "vtrack": f"v(xbank.xcolumn{k}.vtrack)"}
 
 
 def gradient_deck():
@@ -322,12 +323,11 @@ def gradient_deck():
         probes = local_probes(k)
         saved += list(probes.values())
         window = f"from={number(RESET_FALLS - 200e-9)} to={number(RESET_FALLS)}"
-        currents += [f"meas tran diode_{k}_ua avg {probes['diode']} {window}",
-                     f"let diode_{k}_ua = abs(diode_{k}_ua) * 1e6",
-                     f"echo diode_{k}_ua = $&diode_{k}_ua",
-                     f"meas tran track_{k}_ua avg {probes['track']} {window}",
-                     f"let track_{k}_ua = abs(track_{k}_ua) * 1e6",
-                     f"echo track_{k}_ua = $&track_{k}_ua"]
+        currents += [f"meas tran local_{k}_ua avg {probes['local']} {window}",
+                     f"let local_{k}_ua = abs(local_{k}_ua) * 1e6",
+                     f"echo local_{k}_ua = $&local_{k}_ua",
+                     f"meas tran vtrack_{k}_v avg {probes['vtrack']} {window}",
+                     f"echo vtrack_{k}_v = $&vtrack_{k}_v"]
     outputs = [f"meas tran vcm_level find v(vcm) at={number(READ_AT)}"]
     for k in TAPS:
         outputs += [f"meas tran dark_{k} find v(out{k}) at={number(READ_AT)}",

@@ -277,6 +277,10 @@ def column_deck(deck, header, netlist_path, found, forced=None):
 def loop_deck(header, netlist_path, found, forced=None):
     """The loop deck, also writing out inn and inp in amplify."""
     text = column_deck(LOOP, header, netlist_path, found, forced)
+    runs = ".include loop_runs.inc"
+    if runs not in text:
+        raise BenchError(f"{LOOP.name} no longer has the line {runs}")
+    text = text.replace(runs, (LOOP.parent / "loop_runs.inc").read_text())
     for name in LEVELS:
         line = f"wrdata loop_amplify_{name}_v.txt v_driver v_load"
         if line not in text:

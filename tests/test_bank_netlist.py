@@ -176,20 +176,19 @@ def test_kick_fails_on_a_garbled_or_short_table(tmp_path):
 def test_gradient_spreads_and_missing_figures(tmp_path, capsys):
     log = tmp_path / "run.log"
     log.write_text("\n".join([
-        "diode_0_ua = 1.25", "diode_32_ua = 1.24", "diode_63_ua = 1.26",
-        "track_0_ua = 2.0", "track_32_ua = 2.0", "track_63_ua = 2.01",
+        "local_0_ua = 1.25", "local_32_ua = 1.24", "local_63_ua = 1.26",
+        "vtrack_0_v = 0.84", "vtrack_32_v = 0.842", "vtrack_63_v = 0.835",
         "dark_0_mv = 1.1", "dark_32_mv = 1.4", "dark_63_mv = 0.9",
     ]) + "\n")
     bank_figures.gradient(tmp_path)
     figures = printed(capsys)
-    assert figures["diode_spread_pct"] == pytest.approx(0.02 / 1.25 * 100, rel=1e-3)
-    assert figures["track_spread_pct"] == pytest.approx(0.01 / (6.01 / 3) * 100, rel=1e-3)
-    assert figures["local_current_spread_pct"] == figures["diode_spread_pct"]
+    assert figures["local_current_spread_pct"] == pytest.approx(0.02 / 1.25 * 100, rel=1e-3)
+    assert figures["vtrack_spread_mv"] == pytest.approx(7.0, rel=1e-6)
     assert figures["dark_spread_mv"] == pytest.approx(0.5)
 
-    log.write_text(log.read_text().replace("track_63_ua = 2.01", "track_63_ua = garbled"))
+    log.write_text(log.read_text().replace("vtrack_63_v = 0.835", "vtrack_63_v = garbled"))
     with pytest.raises(BenchError):
         bank_figures.gradient(tmp_path)
-    log.write_text("diode_0_ua = 1.25\n")
+    log.write_text("local_0_ua = 1.25\n")
     with pytest.raises(BenchError):
         bank_figures.gradient(tmp_path)
