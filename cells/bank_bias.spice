@@ -76,8 +76,8 @@ XM34 vbn vbn vsn vss sg13_lv_nmos w=2u l=8u ng=2              ; long to hold the
 * carries about half its final current, whether or not the multiplier runs yet.
 * XM31 lets go as well once the multiplier runs.
 XM30 start vss vdd vdd sg13_lv_pmos w=0.15u l=6u              ; 1 uA at tt
-XM52 start start vss vss sg13_lv_nmos w=1u l=8u
-XM32 vbp start vss vss sg13_lv_nmos w=5u l=2u                 ; 15 to 25 uA, small for low leakage at fast
+XM52 start start vss vss sg13_lv_nmos w=0.5u l=4u
+XM32 vbp start vss vss sg13_lv_nmos w=5u l=2u                 ; 20 to 25 uA, small for low leakage at fast
 XM48 vbpc start vss vss sg13_lv_nmos w=5u l=2u                ; pulls vbpc down past the follower
 XM31 start gate_n vss vss sg13_lv_nmos w=4u l=1u ng=4
 XM49 release vbp vdd vdd sg13_lv_pmos w=0.4u l=2u             ; 0.2 unit, 0.66 uA at tt

@@ -161,7 +161,7 @@ mos XM7 w 4 l 1 gate tap_b columns {mirror:u tail:u}
 mos XM8 w 4 l 1 gate tap_a columns {vbp:u tail:u}
 mos XM32 w 5 l 2 up vbp down vss gate start
 mos XM48 w 5 l 2 up vbpc down vss gate start
-mos XM52 w 1 l 8 up start down vss gate start
+mos XM52 w 0.5 l 4 up start down vss gate start
 mos XM50 w 1 l 2 up release down vss gate release
 mos XM51 w 1 l 2 nf 3 up start down vss gate release
 
