@@ -40,6 +40,11 @@ Xadc_steady out_steady 0 cap_cmim w=25.7u l=25.7u
 * its bias in the running state whatever the start-up circuit does
 .ic v(xreference.xcore.vbp)=0.3
 
+* SOLVER
+* 1 TOhm from every node to ground. Without it the run stopped on a timestep too
+* small while the kick turns on during the ramp (slow MOS with best-case passives).
+.option rshunt=1e12
+
 .control
 set num_threads=1
 save v(xcolumn.xcore.vtrack) v(xreference.xcore.vtrack) v(vdd) @saves@
