@@ -25,7 +25,7 @@ XM8 vbp tap_a tail vss sg13_lv_nmos w=4u l=1u
 XM9 mirror mirror vdd vdd sg13_lv_pmos w=2.5u l=2u           ; unit density, so no systematic offset
 XM10 vbp mirror vdd vdd sg13_lv_pmos w=2.5u l=2u
 XM11 tail gate_n vss vss sg13_lv_nmos w=10u l=1u ng=10        ; 5.7 uA at tt
-XM12 vdd vbp vdd vdd sg13_lv_pmos w=10u l=10u ng=2            ; 1.1 pF to vdd for a bank of one
+XM12 vdd vbp vdd vdd sg13_lv_pmos w=20u l=10u ng=4            ; 2.2 pF to vdd, the dominant pole in a bank of one
 
 * BOOST
 * While the multiplier runs below its current, XM8 takes the whole tail and XM7's

@@ -323,11 +323,10 @@ def gradient_deck():
         probes = local_probes(k)
         saved += list(probes.values())
         window = f"from={number(RESET_FALLS - 200e-9)} to={number(RESET_FALLS)}"
-        currents += [f"meas tran local_{k}_ua avg {probes['local']} {window}",
-                     f"let local_{k}_ua = abs(local_{k}_ua) * 1e6",
+        currents += [f"meas tran local_{k}_a avg {probes['local']} {window}",
+                     f"let local_{k}_ua = abs(local_{k}_a) * 1e6",
                      f"echo local_{k}_ua = $&local_{k}_ua",
-                     f"meas tran vtrack_{k}_v avg {probes['vtrack']} {window}",
-                     f"echo vtrack_{k}_v = $&vtrack_{k}_v"]
+                     f"meas tran vtrack_{k}_v avg {probes['vtrack']} {window}"]
     outputs = [f"meas tran vcm_level find v(vcm) at={number(READ_AT)}"]
     for k in TAPS:
         outputs += [f"meas tran dark_{k} find v(out{k}) at={number(READ_AT)}",

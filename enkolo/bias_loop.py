@@ -145,7 +145,8 @@ def main(argv=None):
     except (BenchError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"dc_loop_gain_db = {20 * np.log10(dc_gain):.2f}")
+    # the sweep's lowest point, 10 Hz
+    print(f"loop_gain_10hz_db = {20 * np.log10(dc_gain):.2f}")
     print(f"crossover_mhz = {crossover / 1e6:.4f}")
     print(f"phase_margin_deg = {phase:.2f}")
     return 0

@@ -88,7 +88,7 @@ proc chain {name segments side first last} {
 
 # PMOS
 row P1 pmos 0.6 C0 C1
-mos XM12 w 5 l 10 nf 2 gate vbp columns {vdd:d vdd:d vdd:d}
+mos XM12 w 5 l 10 nf 4 gate vbp columns {vdd:d vdd:d vdd:d vdd:d vdd:d}
 mos XM30 w 0.15 l 6 up start down vdd gate vss polycov 50
 mos XM16 w 0.15 l 0.2 nf 6 gate cascode_ref \
     columns {vdd:d - - - - - cascode_ref:u}
