@@ -44,4 +44,10 @@ Xnetwork vdd vss pix vcm inp inn out rst rst_b network
 Vlocal vsn_column vsn 0 ; senses the column's share of the gate line's current
 Xlocal_bias vdd vss vbn vsn_column vcm rst_in rst rst_b vbp_out vtrack local_bias
 Xota vdd vss inp inn out rst rst_b vbp vbpc vbp_out vtrack ota
+
+* SUPPLY DECOUPLING
+* The bank's current steps when rst falls and rings the bond wires. Without this the
+* rails bounced 30 to 60 mV and each column froze a different part of it, a dark
+* level spread of 15.5 mV along the bank at tt.
+XMDECAP vss vdd vss vss sg13_lv_nmos w=50u l=10u ng=10 ; 6.3 pF at tt, 500 um2 of gate
 .ends bank_column

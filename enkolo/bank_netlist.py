@@ -326,7 +326,8 @@ def gradient_deck():
         currents += [f"meas tran local_{k}_a avg {probes['local']} {window}",
                      f"let local_{k}_ua = abs(local_{k}_a) * 1e6",
                      f"echo local_{k}_ua = $&local_{k}_ua",
-                     f"meas tran vtrack_{k}_v avg {probes['vtrack']} {window}"]
+                     f"meas tran vtrack_{k} avg {probes['vtrack']} {window}",
+                     f"echo vtrack_{k}_v = $&vtrack_{k}"]
     outputs = [f"meas tran vcm_level find v(vcm) at={number(READ_AT)}"]
     for k in TAPS:
         outputs += [f"meas tran dark_{k} find v(out{k}) at={number(READ_AT)}",
