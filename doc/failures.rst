@@ -259,3 +259,93 @@ large step, has a slope of only 95 to 180 uS within 10 mV below V1q at
 fast, since n1 crosses that range within a few nanoseconds of the step; the
 model's agreement on the settling time rests on the pieces as they are
 together, not on each of them alone.
+
+The shared bias fell below its level and recovered slowly
+---------------------------------------------------------
+
+With 64 OTAs on vbp, the first bank_bias with a 6 uA amplifier let the
+start-up pull vbp down to 0.15 to 0.2 V. The multiplier's cascodes stay off
+until vbpc comes down, and vbpc waited on the follower gate, 0.6 pF driven
+by about 0.5 uA. Fix: a start-up kick on vbpc as well as vbp, mirrored from
+one 1 uA branch so that its strength is set, released by vbp itself once it
+nears its level. The follower gate's capacitor XC2 was cut to 10 x 10 um.
+bank_startup then settles within 2% 2.5, 3.0 and 2.2 us after the supply
+crosses 1.08 V at tt, slow and fast (schematic leaves).
+
+The boost detector sat at its threshold
+---------------------------------------
+
+XM42, which sets the current the boost must exceed, sank 2.75 uA with three
+1 um fingers, as much as XM41 copies from the amplifier in a settled loop,
+because of its drain voltage. The boost then stayed half on and the bias
+loop's gain fell from 31.7 to 17 to 20 dB. Two fingers restored 29.7 dB.
+
+The bank's operating point failed
+---------------------------------
+
+The 64-column start-up deck spent about 70 s of a 216 s run in gmin and
+source stepping from a supply at 0 V, and then failed them. It starts from
+uic instead, since the supply ramps from 0 V anyway, and slow dropped to
+132 s.
+
+The start-up kick leaked into vbp at fast
+-----------------------------------------
+
+Kick devices 20 um wide leaked 0.25 uA from vbp at fast and raised the
+core's settling error at fast from 0.209 to 0.257 mV. Devices a quarter the
+size on a longer diode brought it back to 0.220 mV (schematic). A 1u / 8u
+kick diode XM52 then stopped the core's start-up run at slow with "timestep
+too small" (reported on vcm), as did the slow_fast_passives crossing. XM52
+is 0.5u / 4u, and the start-up deck has rshunt = 1e12.
+
+The bank of one's regulation loop lost its margin
+-------------------------------------------------
+
+The 6 uA amplifier that the bank needs crosses over at 3.5 to 4 MHz when
+only one OTA loads vbp, against 1.2 MHz before. On the extracted core the
+own row bias_loop_stability read 58.75 deg at slow, against its 60 (68.3 on
+the schematic). Removing every wire capacitance on vbp, vbpc and vbn
+brought it only to 59.8 deg, so the wiring was not the cause. Fix: the vbp
+decoupling XM12 doubled to 2.2 pF (four 5 x 10 um fingers), which puts the
+crossover at 2.75 MHz and the margin at 69.3 deg at slow
+(``signoff sim signoff/enkolo.toml bias_loop --corner slow``, extracted core).
+With 64 OTAs the 48 pF of tails dominate anyway.
+
+The reset buffers' skew followed the rst_in edge
+------------------------------------------------
+
+The first reset buffers in local_bias gave +35 ps of skew between rst and
+rst_b with a 2 ns rst_in edge, because the inverter chain and the
+transmission-gate path switched at different points of the slow ramp. Two
+inverters now square rst_in up before the paths split.
+
+A bench net collided with the bank's gate line
+----------------------------------------------
+
+The first OTA loop deck read a phase margin of 50.5 deg in reset on the
+drawn OTA with 72.4 on the core. The bench pixel's sink gate is a net named
+vbn, and so is bank_bias's gate line, so the deck tied the two together.
+The deck's gate line is now gate_line.
+
+The bank's rails rang at the rst edge
+-------------------------------------
+
+Without decoupling between vdd and vss behind the bond wires, the bank's
+rails bounced 30 to 60 mV when rst fell, since the current of every column
+steps at that edge, and every shared line followed them. Each column froze a
+different part of the bounce, so the dark output spread by 15.5 mV along
+the bank at tt and 26.6 mV at fast (bank_gradient). Removing the resistance
+of the rst_in or the vcm line left the spread above 21 mV at fast, and ideal
+bond wires left 10.3 mV. Fix: 500 um2 of NMOS gate (6.3 pF at tt) between
+vdd and vss in every strip. The spread is then 1.3 mV at tt and 2.6 mV at
+fast (``signoff sim signoff/bank.toml bank_gradient``, drawn leaves).
+
+Two bank runs were slow or empty
+--------------------------------
+
+The first bank_kick printed no power, because ``{vdd}`` is not substituted
+inside ``.control``; the power is now read from the board source's current
+and voltage. The kick at slow took 831 s, with about 12 Newton iterations a
+time point against 2.5 at tt, converging currents to 1 pA. The bank decks
+converge them to 100 pA (abstol = 1e-10), which brought slow to 111 s and
+moved no row's figure by more than 1 uV.

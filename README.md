@@ -22,19 +22,24 @@ on-resistance tracks the inverse transconductance of the output driver. It runs 
                 === Cp = 5 x 200 fF
 ```
 
-core holds the OTA and its bias. S_cm and Cp copy S_rst and Cs + Cf on the
-non-inverting input, so the reset switch's charge and the input devices' gate leakage
-reach both inputs alike.
+core holds the OTA and its bias, as a bank of one: the bank's shared bias
+(bank_bias) and one column's local references and reset buffers (local_bias).
+S_cm and Cp copy S_rst and Cs + Cf on the non-inverting input, so the reset
+switch's charge and the input devices' gate leakage reach both inputs alike.
+In the bank of 64 columns (doc/bank.rst) one bank_bias feeds every column's
+local_bias.
 
 ## Blocks
 
 | cell | file | contents |
 |---|---|---|
 | ota | cells/ota.spice | PMOS input pair in four halves for a cross-quad, self-cascode NMOS mirror, self-cascode NMOS driver M6, PMOS load M7, amplify compensation Cc1 with the tracked triode Rz1, reset compensation Cc2 with Rz2 switched in while rst is high, constant cascoded tail |
-| bias | cells/bias.spice | beta multiplier with rppd, cascoded and regulated by an amplifier that drives vbp, with start-up; vbpc for the cascodes; M7's gate vbp_out; the tracking chain and stack whose top is vtrack, fed from a copy of M7 |
-| core | cells/core.spice | ota and bias joined; drawn in layout/ (doc/layout.rst) |
+| bank_bias | cells/bank_bias.spice | beta multiplier with rppd, cascoded and regulated by a 6 uA amplifier with a slew boost that drives vbp, with start-up; vbpc for the cascodes; the gate line vbn with its own source return vsn, one per bank |
+| local_bias | cells/local_bias.spice | per column: M7's gate vbp_out mirrored from the gate line, the tracking chain and stack whose top is vtrack, rst and rst_b made from rst_in through paths of equal delay, vcm's decoupling |
+| core | cells/core.spice | bank_bias, one local_bias and ota, a bank of one; drawn in layout/ (doc/layout.rst) |
 | tgate | cells/tgate.spice | CMOS transmission gate with half-size dummies clocked in antiphase |
-| column | cells/column.spice | network (Cs, Cf, S_rst and the replica S_cm and Cp) and core |
+| column | cells/column.spice | network (Cs, Cf, S_rst and the replica S_cm and Cp) and core; bank_column, the bank's strip of network, local_bias, ota and supply decoupling |
+| bank | cells/bank.spice | 64 bank_column strips and one bank_bias on the rails and lines, typed out by enkolo/bank_netlist.py |
 | pixel | benches/pixel.spice | bench source-follower pixel with its column sink and column-line load |
 
 ### Ports of the column
@@ -44,7 +49,7 @@ reach both inputs alike.
 | vdd, vss | 1.08 to 1.32 V supply and ground |
 | pix | column line from the pixel |
 | vcm | 0.3 V common-mode reference |
-| rst, rst_b | reset phase (high in reset) and its complement |
+| rst_in | reset phase, high in reset; local_bias makes rst and rst_b from it |
 | out | to the ADC's sampling capacitor |
 
 ## Results
@@ -83,7 +88,12 @@ marked n/a are not run. A sigma from 40 samples has a standard error of about
 200 samples at tt (`signoff sim signoff/enkolo.toml offset --corner tt --samples
 200`, with and without `--schematic`) the sigma is 0.23 mV on the schematic
 and 0.20 mV extracted. The model's rows compare the model with the extracted
-core at each corner (next section).
+core at each corner (next section). The model agreement row takes the
+extracted column's signed error 500 ns after amplify begins (its output then,
+less its own output 3 us later) and the model's signed error at the same
+time, driven by the same column line, and gives the magnitude of their
+difference, so a model that errs on the other side of the final value reads
+the sum of the two errors.
 
 The drawn core is judged on its own by `signoff run signoff/core.toml`, whose
 last line on this version is SIGNOFF PASS: no error in the kit's DRC, an LVS
@@ -114,7 +124,13 @@ Other figures of the same extracted run:
 The noise row is an estimate: ngspice has no periodic noise analysis and its
 devices are silent in a transient, so the figure is summed from .noise in the
 reset and amplify states, with the double sample's weighting and the ADC's
-kT/C (enkolo/noise.py).
+kT/C (enkolo/noise.py). The noise frozen on inp and on inn when the switches
+open is one charge, so it comes from one .noise run of the combination that
+reaches the output. The cross terms between that frozen part and the amplify
+sample, and below 318 kHz between inn's and inp's parts, are not known from
+magnitudes alone. The row's figure adds their Cauchy-Schwarz bound, so the
+estimate leans high, by at most the difference between noise_uv and
+noise_independent_uv that the bench prints beside it.
 
 The replica MT2 copies the driver M6 at a quarter of its width, and the
 replica bench holds their current densities within 3% with the output at
