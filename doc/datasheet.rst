@@ -312,7 +312,7 @@ run". Offset is held at tt and slow and power at tt alone.
 
 The transfer error is the worst output error over a pixel sequence through
 reset, sample and amplify, against four times the pixel step. The last two
-rows are our own. The first holds the bias block's regulation loop, loaded by
+rows are our own. The first holds bank_bias's regulation loop, loaded by
 the OTA, and the second holds the current density of the tracking replica
 MT2 against M6. Every measured row is met on both the schematic and the
 extracted core, and the model's agreement row is met at every corner.
@@ -415,8 +415,8 @@ noise runs. The 40 offset samples have a mean of -0.296 mV and a sigma of
 Layout
 ~~~~~~
 
-The core is 106.0 x 154.8 um (16403 um2), with the OTA as a 30.0 um wide
-strip beside the bias block. The core run ends in SIGNOFF PASS: the kit's
+The core is 187.9 x 154.8 um (29083 um2), with the OTA as a 30.0 um wide
+strip beside local_bias and bank_bias. The core run ends in SIGNOFF PASS: the kit's
 DRC is clean, LVS matches and our own LU.b and wide-metal checks find no
 violation.
 
@@ -489,12 +489,13 @@ the driver's self-cascode is near the edge of saturation.
 Open items
 ----------
 
-- rst and rst_b must be aligned. The replica switch S_cm on the
-  non-inverting input cancels the reset switch's charge only then, and the
-  skew bench measures 7.1, 2.1 and 14.9 mV of dark output per ns of skew at
-  tt, slow and fast (extracted). At fast, 1 mV of dark output takes about
-  67 ps of skew. No row holds the skew. The fix, rst_b derived inside each
-  column, belongs with the 64-column bank.
+- rst and rst_b are made in the column from rst_in, and rst_b follows rst
+  by 25, 66 and 12 ps at tt, slow and fast (skew bench, extracted core). The
+  replica switch S_cm cancels the reset switch's charge exactly only with the
+  two aligned. A late rst_b costs 0.2 to 3.3 mV of dark output per ns, an
+  early one 18 to 112 mV per ns (skew_sensitivity in signoff/bank.toml), so
+  the residual is well under 0.1 mV. It stays an open item until the digital
+  CDS subtracts each column's reset level.
 - With the output at 0.9 V the replica is off by up to -3.6% at these
   corners and -8.2% at fast_hot_low, because M7's own drain conductance
   moves the current of M6 and MT2 can't follow it. No row holds this figure.

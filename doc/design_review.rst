@@ -194,3 +194,78 @@ and R15. No limit was eased.
        66.8 at the crossings, extracted), and
        ``make crossings``.
 
+
+The bank of 64 columns
+----------------------
+
+The plan for the bank of 64 columns with digital CDS was reviewed in the
+same way, and the review found B1 to B10. B4, B7, B8 and B9 concern the
+analog bank and are dealt with below. B1, B2, B3, B5, B6 and B10 concern the
+conversion, which is not built yet, and stand in signoff/pending until it
+is. Building the bank found B11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B4
+     - Slow, 1 us ramp, 64 OTAs on the single column's bias: 48 pF on vbp
+       makes the regulation loop slow, and its 1.4 uA amplifier slews it
+       slowly. The tail was still 234% off 5 us after the crossing and
+       reached 2% only after 15.7 us.
+     - High
+     - bank_bias's amplifier runs at about 6 uA, a boost pulls vbp and vbpc
+       down and lifts the gate line only while the loop is far off, and the
+       start-up kicks vbp and vbpc together until vbp nears its level.
+       The vbp decoupling of a bank of one was doubled to keep that loop's
+       margin (doc/failures.rst).
+     - ``bank_startup``: 0.11, 0.06 and 0.33% at tt, slow and fast.
+       ``bank_bias_loop``: 79.1, 81.7 and 78.3 deg. The own row
+       ``loaded_loop`` of signoff/bank_bias.toml with 48.3 pF on vbp. The
+       single column's ``startup`` and ``bias_loop_stability`` rows on the
+       redrawn core. All from ``make test`` on this version.
+   * - B7
+     - The tracking stack sits between its own column's rails, and its 7 mV
+       of margin at slow_hot would not survive about 3 mV of drop on each
+       rail and 1.5 mV across each bond wire.
+     - High
+     - MT3 widened from 4.5 to 5.2 um at the same 2 um length as Rz1 and
+       Rz2. A longer MT3 would have meant longer Rz devices.
+     - The startup bench's stack margin at the slow_hot crossing: 23.8 mV
+       on the extracted core (``signoff sim crossings/enkolo.toml startup
+       --corner slow_hot --at tramp=1u``). The own row ``stack_margin`` of
+       signoff/local_bias.toml, at least 15 mV at every corner at -40 and
+       85 C.
+   * - B8
+     - A gate line referenced to vss at bank_bias would see the centre
+       column's vss about 1.9 mV higher, 7% less current for M7's gate
+       diode and the tracking stack at -40 C.
+     - Medium
+     - The gate line vbn runs beside its own source return vsn, which
+       starts at bank_bias's vss tap and carries only the mirror currents.
+     - ``bank_gradient``: the current each column takes from the gate line
+       spreads by 0.20, 0.19 and 0.22% over columns 0, 32 and 63 at tt, slow
+       and fast (row: 1%).
+   * - B9
+     - Summed at the plan's own rates, the bank's benches take at least
+       115 CPU minutes, not 31.
+     - Medium
+     - Every bench is timed and the times are summed in doc/bank.rst. The
+       bank decks converge currents to 100 pA, which cut the kick at slow
+       from 831 to 111 s.
+     - The CPU table of doc/bank.rst, and the CI time given there.
+   * - B11
+     - Found while building: every column's current steps when rst falls,
+       and the bank had no decoupling between vdd and vss behind the bond
+       wires. The rails rang 30 to 60 mV and the dark output spread by 15.5
+       mV along the bank at tt and 26.6 mV at fast.
+     - High
+     - 500 um2 of NMOS gate (6.3 pF) between vdd and vss in every strip.
+     - ``bank_gradient`` prints the dark output's spread over columns 0, 32
+       and 63: 1.3, 0.9 and 2.6 mV at tt, slow and fast. ``bank_kick``
+       prints the rails' excursion, now about 19 mV at the rst edge.

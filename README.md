@@ -99,9 +99,9 @@ The drawn core is judged on its own by `signoff run signoff/core.toml`, whose
 last line on this version is SIGNOFF PASS: no error in the kit's DRC, an LVS
 match, a loop phase margin of 69.9, 73.4 and 68.9 degrees at tt, slow and
 fast on the extracted core, and no violation of LU.b or the wide-metal
-spacing rules from our own script (enkolo/rules.py). The core is 106.0 um
-wide and 154.8 um high (core.area_um2 = 16403); the OTA strip within it is
-30.0 x 154.8 um and the bias block 66.0 x 100.2 um.
+spacing rules from our own script (enkolo/rules.py). The core is 187.9 um
+wide and 154.8 um high (core.area_um2 = 29083); the OTA strip within it is
+30.0 x 154.8 um, bank_bias 75.5 x 92.0 um and local_bias 64.9 x 101.2 um.
 
 ![layout of core](doc/core_layout.png)
 
@@ -198,7 +198,35 @@ offset run and the model (doc/estimate.rst), and `make datasheet` makes the
 curves of doc/datasheet.rst.
 
 What is not done yet stands in signoff/pending and is printed by every CI run:
-the rst/rst_b skew case of the design review.
+the residual rst to rst_b skew, the bank's rows that still lean on the
+schematic tgate, and the digital CDS's cells, rows and review findings.
+
+## The bank of 64 columns
+
+doc/bank.rst describes the bank: one bank_bias and 64 strips of network,
+local_bias, OTA and supply decoupling at a 30 um pitch, on TopMetal2 rails
+fed from both ends through bond wires. `signoff run signoff/bank.toml` runs
+its rows at tt, slow and fast with ota, local_bias and bank_bias extracted
+and tgate schematic (figures from `make test` on this version):
+
+| row | limit | tt | slow | fast |
+|---|---|---|---|---|
+| bank_kick: worst of 63 stepping columns at 500 ns (mV) | 0.6 | 0.086 | 0.044 | 0.230 |
+| bank_kick: dark column beside them at 500 ns (mV) | 0.3 | 0.084 | 0.048 | 0.255 |
+| bank_startup: bias error 5 us after a 1 us ramp (%) | 2 | 0.11 | 0.06 | 0.33 |
+| bank_bias_loop: phase margin with 64 tails (deg) | 60 | 79.1 | 81.7 | 78.3 |
+| bank_power: analog power per column (mW) | 0.15 | 0.094 | n/a | n/a |
+| bank_gradient: spread of the gate-line current, columns 0, 32, 63 (%) | 1 | 0.20 | 0.19 | 0.22 |
+| dark output's spread, columns 0, 32, 63 (mV) | none | 1.3 | 0.9 | 2.6 |
+
+The analog bank draws 0.094 mW a column at tt, against 0.115 mW for the
+single column of the previous version with a bias of its own. The kind of
+configuration judges rows on drawn cells alone, so the four rows that
+simulate the schematic tgate stand in signoff/pending with these figures.
+Each drawn leaf also has a configuration of its own with one row:
+signoff/ota.toml (the loop's phase margin with the schematic bias),
+signoff/local_bias.toml (the tracking stack's margin) and
+signoff/bank_bias.toml (the regulation loop with 48.3 pF on vbp).
 
 ## Set-up and use
 
@@ -234,3 +262,4 @@ signoff/pending, and that list is printed at the end of every CI run.
 - doc/datasheet.rst: the datasheet, with its curves
 - doc/tracking.rst: the zero and second pole with and without tracking (`make tracking`)
 - doc/estimate.rst: the 1024-column estimate (`make estimate`)
+- doc/bank.rst: the bank of 64 columns, its netlist, benches and figures
