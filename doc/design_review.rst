@@ -87,11 +87,19 @@ and R15. No limit was eased.
        running state, and compares the ramped run's final tail current and
        vtrack with that run.
      - ``startup`` bench prints final_mismatch_pct, and bias_error_pct
-       includes it. The planted fault ``dead_startup`` gates the start-up
-       off. The bench fails on it at tt and slow with both ramps and at
-       fast with the 1 us ramp. At fast with the 1 ms ramp it passes
-       (0.897% in the CI fault run), so there the bias starts without its
-       start-up circuit.
+       includes it. The planted fault ``dead_startup`` gated the start-up
+       off. An earlier version of this record said that the bench failed
+       on it at every corner, but in the CI fault run of the single
+       column's bias it passed at fast with the 1 ms ramp (0.897%), so
+       there the bias started without its start-up circuit. bank_bias has
+       a second path, its slew boost, and gating the kick off no longer
+       stops it: with XM32's source on vdd the bench passes at every
+       corner with both ramps, and with XM30's gate on vdd it passes at
+       slow (1 us ramp) and fast (1 ms ramp) (``signoff sim
+       signoff/enkolo.toml startup`` on patched copies). The planted fault
+       is now ``swapped_regulation_inputs``, the regulation amplifier's
+       inputs swapped, on which the bench misses by 92 to 94% at every
+       corner with both ramps.
    * - R9
      - Fast corner, 1 ms ramp: a plain beta multiplier and tail move the tail
        current by 4 to 11% between 1.087 and 1.32 V, against the 2% row.

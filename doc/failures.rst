@@ -349,3 +349,15 @@ and voltage. The kick at slow took 831 s, with about 12 Newton iterations a
 time point against 2.5 at tt, converging currents to 1 pA. The bank decks
 converge them to 100 pA (abstol = 1e-10), which brought slow to 111 s and
 moved no row's figure by more than 1 uV.
+
+The planted start-up fault stopped failing
+------------------------------------------
+
+With bank_bias in the core, the CI fault run of ``dead_startup`` (XM32's
+gate on vss) passed the startup row at every corner, so the fault was no
+longer caught. bank_bias's slew boost turns on while the multiplier runs
+below its current, and it pulls vbp down from the zero-current state on its
+own. Gating the kick off in other ways (XM32's source on vdd, XM30's gate on
+vdd) left the bias starting too. The bias keeps both paths, and the planted
+fault is now ``swapped_regulation_inputs``, which the startup bench misses
+by 92 to 94% at every corner.
