@@ -232,7 +232,7 @@ signoff/bank_bias.toml (the regulation loop with 48.3 pF on vbp).
 
 Two commands do all the set-up on a fresh machine, from the project's root.
 Each makes a Python environment in build/venv on its first run and draws
-the core into build/gds/core.gds. `make tt` runs every bench with a row once
+the drawn cells into build/gds. `make tt` runs every bench with a row once
 at tt, keeps the logs in build/tt and prints one table of the rows with their
 limits, figures and status as signoff printed them, and whether the core in
 each was the extracted layout or the schematic. It takes about ten minutes.
@@ -241,8 +241,8 @@ each was the extracted layout or the schematic. It takes about ten minutes.
     make test    # pytest, then signoff run on each configuration in signoff/
 
 CI runs `.ci/run`, which installs the Debian and Python packages it needs and
-then runs `make test`. `make layout` draws the core alone, `make picture`
-renders doc/core_layout.png from it, `make schematic` runs the benches on the
+then runs `make test`. `make layout` draws ota, bank_bias, local_bias and the
+core into build/gds, `make picture` renders doc/core_layout.png from the core, `make schematic` runs the benches on the
 schematic core, and `make thresholds` prints the threshold of the kit's
 low-voltage devices against length at each corner (doc/thresholds.rst).
 
