@@ -18,9 +18,9 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # LAYOUT
-# each cell is drawn by its own script in its own folder; core reads the other three
+# each cell is drawn by its own script in its own folder; core reads ota, bank_bias and local_bias
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := ota bank_bias local_bias core
+DRAWN := ota bank_bias local_bias core tgate
 
 layout: build/gds/core.gds
 
