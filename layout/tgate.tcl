@@ -114,44 +114,44 @@ rect m2 -$edge [expr {$clk_b_y - 0.15}] $edge [expr {$clk_b_y + 0.15}]
 
 # NMOS STRAPS
 # a is tapped low on the tall contacts and b high, each on its own Metal2 strap.
-set a_low [expr {$nmos_y - 0.9}]
-set b_low [expr {$nmos_y + 0.6}]
+set a_nmos [expr {$nmos_y - 0.9}]
+set b_nmos [expr {$nmos_y + 0.6}]
 foreach x [list [expr {-$nmos_dummy - 0.255}] [expr {-$nmos_dummy + 0.255}] -0.51 0.51] {
-    via1 $x $a_low
+    via1 $x $a_nmos
 }
 foreach x [list 0 [expr {$nmos_dummy - 0.255}] [expr {$nmos_dummy + 0.255}]] {
-    via1 $x $b_low
+    via1 $x $b_nmos
 }
-rect m2 $a_x [expr {$a_low - 0.15}] 0.51 [expr {$a_low + 0.15}]
-rect m2 0 [expr {$b_low - 0.15}] $b_x [expr {$b_low + 0.15}]
+rect m2 $a_x [expr {$a_nmos - 0.15}] 0.51 [expr {$a_nmos + 0.15}]
+rect m2 0 [expr {$b_nmos - 0.15}] $b_x [expr {$b_nmos + 0.15}]
 
 # PMOS STRAPS
 # The 0.3 um contacts are too short for a via, so their Metal1 is taken upward,
 # away from the gates: b just above the diffusion, a further up over it.
 set contact [expr {$pmos_y + 0.095}]
-set b_high [expr {$pmos_y + 0.195}]
-set a_high [expr {$pmos_y + 0.85}]
+set b_pmos [expr {$pmos_y + 0.195}]
+set a_pmos [expr {$pmos_y + 0.85}]
 foreach x [list [expr {-$pmos_dummy - 0.255}] [expr {-$pmos_dummy + 0.255}] -0.51 0.51] {
-    rect m1 [expr {$x - 0.105}] $contact [expr {$x + 0.105}] [expr {$a_high + 0.15}]
-    via1 $x $a_high
+    rect m1 [expr {$x - 0.105}] $contact [expr {$x + 0.105}] [expr {$a_pmos + 0.15}]
+    via1 $x $a_pmos
 }
 foreach x [list 0 [expr {$pmos_dummy - 0.255}] [expr {$pmos_dummy + 0.255}]] {
-    rect m1 [expr {$x - 0.105}] $contact [expr {$x + 0.105}] [expr {$b_high + 0.255}]
-    via1 $x $b_high
+    rect m1 [expr {$x - 0.105}] $contact [expr {$x + 0.105}] [expr {$b_pmos + 0.255}]
+    via1 $x $b_pmos
 }
-rect m2 $a_x [expr {$a_high - 0.15}] 0.51 [expr {$a_high + 0.15}]
-rect m2 0 [expr {$b_high - 0.15}] $b_x [expr {$b_high + 0.15}]
+rect m2 $a_x [expr {$a_pmos - 0.15}] 0.51 [expr {$a_pmos + 0.15}]
+rect m2 0 [expr {$b_pmos - 0.15}] $b_x [expr {$b_pmos + 0.15}]
 
-# SIDES
-foreach {x low high} [list $a_x $a_low $a_high $b_x $b_low $b_high] {
-    via2 $x $low
-    via2 $x $high
-    rect m3 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
+# SIDE COLUMNS
+foreach {x lower upper} [list $a_x $a_nmos $a_pmos $b_x $b_nmos $b_pmos] {
+    via2 $x $lower
+    via2 $x $upper
+    rect m3 [expr {$x - 0.15}] [expr {$lower - 0.15}] [expr {$x + 0.15}] [expr {$upper + 0.15}]
 }
 
 # PINS
-port_label a metal3 1 [expr {$a_x - 0.15}] [expr {$a_low - 0.15}] [expr {$a_x + 0.15}] [expr {$a_high + 0.15}]
-port_label b metal3 2 [expr {$b_x - 0.15}] [expr {$b_low - 0.15}] [expr {$b_x + 0.15}] [expr {$b_high + 0.15}]
+port_label a metal3 1 [expr {$a_x - 0.15}] [expr {$a_nmos - 0.15}] [expr {$a_x + 0.15}] [expr {$a_pmos + 0.15}]
+port_label b metal3 2 [expr {$b_x - 0.15}] [expr {$b_nmos - 0.15}] [expr {$b_x + 0.15}] [expr {$b_pmos + 0.15}]
 port_label clk metal2 3 -$edge [expr {$clk_y - 0.15}] $edge [expr {$clk_y + 0.15}]
 port_label clk_b metal2 4 -$edge [expr {$clk_b_y - 0.15}] $edge [expr {$clk_b_y + 0.15}]
 port_label vdd metal1 5 -$edge [expr {$tap_y + 0.07}] $edge [expr {$tap_y + 0.37}]
