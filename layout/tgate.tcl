@@ -72,8 +72,10 @@ set a_x -3.2
 set b_x 3.2
 
 # DEVICES
-# Gates face the tracks: on top of the NMOS, under the PMOS.
-set nmos {l 0.13 topc 1 botc 0}
+# Gates face the tracks: on top of the NMOS, under the PMOS. The NMOS contacts cover
+# 40% of the width, because full-height Metal1 on the switch's a, b and a columns put
+# 1.4 fF across it, which in S_rst adds to Cf and cost 0.7% of gain.
+set nmos {l 0.13 topc 1 botc 0 diffcov 40}
 set pmos {l 0.13 topc 0 botc 1}
 device XMN sg13_lv_nmos 0 $nmos_y [list {*}$nmos w 3 nf 2 conn_gates 1]
 device XMNA sg13_lv_nmos -$nmos_dummy $nmos_y [list {*}$nmos w 3 nf 1 conn_gates 0]
@@ -113,9 +115,9 @@ rect m2 -$edge [expr {$clk_y - 0.15}] $edge [expr {$clk_y + 0.15}]
 rect m2 -$edge [expr {$clk_b_y - 0.15}] $edge [expr {$clk_b_y + 0.15}]
 
 # NMOS STRAPS
-# a is tapped low on the tall contacts and b high, each on its own Metal2 strap.
-set a_nmos [expr {$nmos_y - 0.9}]
-set b_nmos [expr {$nmos_y + 0.6}]
+# a is tapped low on the contacts and b high, each on its own Metal2 strap.
+set a_nmos [expr {$nmos_y - 0.48}]
+set b_nmos [expr {$nmos_y + 0.29}]
 foreach x [list [expr {-$nmos_dummy - 0.255}] [expr {-$nmos_dummy + 0.255}] -0.51 0.51] {
     via1 $x $a_nmos
 }
