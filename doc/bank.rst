@@ -148,11 +148,8 @@ Results
 -------
 
 The figures below are from ``signoff run signoff/bank.toml`` on this version
-(``make test``), with ota, local_bias and bank_bias extracted and the tgate
-switches schematic. The kind of configuration holds its rows on drawn cells
-alone, so the four rows of bank_kick, bank_gradient and bank_power that use
-the schematic tgate are listed in signoff/pending with these figures until
-tgate is drawn.
+(``make test``), with every leaf (ota, local_bias, bank_bias and tgate)
+extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -306,8 +303,6 @@ CI_WALL on this machine's 8 cores (CI_USER of user time).
 Open items
 ----------
 
-- tgate has no layout, so four of the bank's rows stand in signoff/pending
-  with their figures.
 - rst_b follows rst by a few tens of picoseconds in every column (skew
   bench), and the replica switch cancels the reset switch's charge exactly
   only with the two aligned. The residual stays in signoff/pending until the

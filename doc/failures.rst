@@ -361,3 +361,13 @@ own. Gating the kick off in other ways (XM32's source on vdd, XM30's gate on
 vdd) left the bias starting too. The bias keeps both paths, and the planted
 fault is now ``swapped_regulation_inputs``, which the startup bench misses
 by 92 to 94% at every corner.
+
+The drawn switch added to Cf
+----------------------------
+
+The first drawing of tgate coupled a to b by 1.36 fF, mostly through the
+full-height Metal1 over the switch's contacts. In S_rst that sits in
+parallel with Cf, and the gain fell from 3.989 to 3.962 at tt and from 3.977
+to 3.948 at fast, against 3.94. The contacts now cover 40% of the switch's
+width, the coupling is 0.80 fF, and the gain is 3.973 at tt and 3.960 at
+fast (``signoff sim signoff/enkolo.toml gain``, extracted core and tgate).

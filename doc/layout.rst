@@ -4,11 +4,12 @@ Layout of the core
 core is a bank of one: the OTA, one column's local_bias and the bank's
 bank_bias as three subcells, drawn by one Magic script each with the kit's
 device generators (``layout/ota.tcl``, ``layout/local_bias.tcl``,
-``layout/bank_bias.tcl``) and joined by ``layout/core.tcl``. ``make layout``
-runs the four scripts in their own folders under build/layout and copies
+``layout/bank_bias.tcl``) and joined by ``layout/core.tcl``. The column's
+switch tgate is drawn on its own by ``layout/tgate.tcl``. ``make layout``
+runs the five scripts in their own folders under build/layout and copies
 each GDS to build/gds, where ``layout/extblock.py`` adds the EXTBlock layer
 over every rppd (bank_bias and core), which Magic does not write. No GDS is
-kept in git. The switches and capacitors of the column stay schematic.
+kept in git. The column's capacitors stay schematic.
 
 .. image:: core_layout.png
    :width: 600
@@ -39,6 +40,10 @@ kept in git. The switches and capacitors of the column stay schematic.
      - 187.91
      - 154.77
      - 29083
+   * - tgate
+     - 7.20
+     - 8.69
+     - 63
 
 Sizes are read from the GDS of this version. The core's area is also the
 figure core.area_um2 of ``signoff run signoff/core.toml``.
@@ -89,6 +94,11 @@ Matching
   the same length. MT2 faces M6 across the gap at M6's height, with the
   same 1 um and 5 um fingers, unrotated like M6.
 - In local_bias, MT1 surrounds its mirror diode XM40 in four rows.
+- In tgate, the NMOS dummies stand beside the switch on their own sides,
+  the a dummy on the a side and the b dummy on the b side, and the PMOS
+  row above repeats the order. The switch's contacts cover 40% of its
+  width, which cut the coupling from a to b, in parallel with Cf in S_rst,
+  from 1.4 to 0.8 fF.
 - In bank_bias, XM5 and XM6 of the multiplier are ten units in the order
   b b a b b b b a b b. XR1 with XR3 and XR2 with XR4 are side by side in
   one resistor array of equal segments.

@@ -198,16 +198,16 @@ offset run and the model (doc/estimate.rst), and `make datasheet` makes the
 curves of doc/datasheet.rst.
 
 What is not done yet stands in signoff/pending and is printed by every CI run:
-the residual rst to rst_b skew, the bank's rows that still lean on the
-schematic tgate, and the digital CDS's cells, rows and review findings.
+the residual rst to rst_b skew, the bank's own layout, and the digital
+CDS's cells, rows and review findings.
 
 ## The bank of 64 columns
 
 doc/bank.rst describes the bank: one bank_bias and 64 strips of network,
 local_bias, OTA and supply decoupling at a 30 um pitch, on TopMetal2 rails
 fed from both ends through bond wires. `signoff run signoff/bank.toml` runs
-its rows at tt, slow and fast with ota, local_bias and bank_bias extracted
-and tgate schematic (figures from `make test` on this version):
+its rows at tt, slow and fast with every leaf extracted (figures from
+`make test` on this version):
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -220,13 +220,11 @@ and tgate schematic (figures from `make test` on this version):
 | dark output's spread, columns 0, 32, 63 (mV) | none | 1.3 | 0.9 | 2.6 |
 
 The analog bank draws 0.094 mW a column at tt, against 0.115 mW for the
-single column of the previous version with a bias of its own. The kind of
-configuration judges rows on drawn cells alone, so the four rows that
-simulate the schematic tgate stand in signoff/pending with these figures.
-Each drawn leaf also has a configuration of its own with one row:
-signoff/ota.toml (the loop's phase margin with the schematic bias),
-signoff/local_bias.toml (the tracking stack's margin) and
-signoff/bank_bias.toml (the regulation loop with 48.3 pF on vbp).
+single column of the previous version with a bias of its own. Each drawn
+leaf also has a configuration of its own with one row: signoff/ota.toml (the
+loop's phase margin with the schematic bias), signoff/local_bias.toml (the
+tracking stack's margin), signoff/bank_bias.toml (the regulation loop with
+48.3 pF on vbp) and signoff/tgate.toml (the switch's on-resistance at 0.3 V).
 
 ## Set-up and use
 
