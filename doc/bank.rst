@@ -54,7 +54,11 @@ rst and rst_b are made in each column from rst_in. Two inverters square
 rst_in up first, then rst goes through two inverters and rst_b through an
 always-on transmission gate and one inverter, each loaded alike. rst_b is
 made to cross slightly late, because the switches' dummies take back the
-charge of a late rst_b and not of an early one. vcm is decoupled by 1 pF in
+charge of a late rst_b and not of an early one. The skew bench reads 26, 69
+and 14 ps at tt, slow and fast on the extracted core and switch, and
+skew_sensitivity reads 0.28, 0.00 and 1.9 mV of dark output per ns on the
+late side against 46, 16 and 94 mV per ns on the early side, so the
+residual moves the dark level by at most 0.03 mV. vcm is decoupled by 1 pF in
 every column, so 64 replica switches opening together do not move it.
 
 Every strip carries 500 um2 of NMOS gate (6.3 pF at tt) between vdd and vss.
@@ -161,19 +165,19 @@ extracted from its layout.
      - fast
    * - bank_kick_stepping: worst stepping column at 500 ns (mV)
      - 0.6
-     - 0.086 (31)
-     - 0.044 (33)
-     - 0.230 (1)
+     - 0.086 (30)
+     - 0.044 (31)
+     - 0.228 (1)
    * - bank_kick_dark: dark column 0 at 500 ns (mV)
      - 0.3
      - 0.084
      - 0.048
-     - 0.255
+     - 0.254
    * - error of columns 0, 32 and 63 at 500 ns (mV)
      -
      - 0.084, 0.086, 0.076
      - 0.048, 0.044, 0.036
-     - -0.255, -0.206, -0.225
+     - -0.254, -0.205, -0.224
    * - bank_power: analog power per column (mW)
      - 0.15 at tt
      - 0.094
@@ -192,7 +196,7 @@ extracted from its layout.
    * - spread of the dark output over columns 0, 32 and 63 (mV)
      -
      - 1.3
-     - 0.9
+     - 0.8
      - 2.6
    * - bank_startup: bias error 5 us after the crossing (%)
      - 2
@@ -212,7 +216,7 @@ extracted from its layout.
 
 The analog bank draws 0.094 mW a column at tt, against 0.115 mW for the
 single column with a bias of its own and 0.125 mW for today's core, whose
-bank_bias serves one column. Most of the 0.26 mV dark error at fast is the
+bank_bias serves one column. Most of the 0.25 mV dark error at fast is the
 output's leakage drift between the read and the final value, not the kick.
 bank_startup's first and last columns read alike, because its bench has no
 line resistance between them; the rails' and lines' effect along the bank is
@@ -229,37 +233,37 @@ falls and from the pixel step on:
      - slow
      - fast
    * - vdd at column 32
-     - -18.8 / 0.20
-     - -19.3 / 0.38
-     - -19.1 / 0.15
+     - -17.5 / 0.20
+     - -17.9 / 0.37
+     - -17.6 / 0.15
    * - vss at column 32
-     - 19.7 / -0.78
-     - 20.2 / -0.71
-     - 19.1 / -0.53
+     - 17.9 / -0.78
+     - 18.9 / -0.70
+     - 17.6 / -0.52
    * - vbp
-     - -18.2 / -1.04
-     - -18.6 / -1.40
-     - -18.7 / -0.49
+     - -17.0 / -1.03
+     - -17.2 / -1.39
+     - -17.1 / -0.48
    * - vbpc
-     - -14.6 / -7.76
-     - -14.8 / -14.5
-     - -14.6 / -3.37
+     - -13.2 / -7.70
+     - -14.3 / -14.4
+     - -13.1 / -3.33
    * - vbn
-     - 19.8 / -2.70
-     - 20.4 / -2.49
-     - 18.8 / -2.86
+     - 18.0 / -2.70
+     - 18.9 / -2.50
+     - 17.0 / -2.86
    * - vsn
-     - 17.5 / -0.42
-     - 18.3 / -0.37
-     - 16.6 / -0.34
+     - 15.8 / -0.43
+     - 16.8 / -0.37
+     - 14.7 / -0.34
    * - vcm
-     - 20.0 / -0.35
-     - 20.5 / -0.33
-     - 19.4 / -0.34
+     - 17.6 / 0.56
+     - 18.6 / 0.58
+     - 17.0 / 0.32
    * - rst_in, after its own edge
      - 0.02
-     - 0.02
-     - 0.02
+     - 0.03
+     - 0.03
 
 The lines follow the rails at the rst edge and return before the read. The
 pixel step itself moves vbpc by up to 14.5 mV at slow, through the tails'
@@ -280,33 +284,35 @@ they are upper bounds on the CPU time.
      - slow (s)
      - fast (s)
    * - bank_kick, 64 columns, 3.3 us
-     - 309
-     - 466
-     - 424
+     - 442
+     - 594
+     - 321
    * - bank_gradient, 64 dark columns, 0.8 us
-     - 174
-     - 266
-     - 254
+     - 255
+     - 369
+     - 193
    * - bank_startup, 64 OTAs and a forced bank of one, 13 us
-     - 599
-     - 780
-     - 452
+     - 575
+     - 742
+     - 427
    * - bank_bias_loop
-     - 220
-     - 183
-     - 204
+     - 207
+     - 170
+     - 187
 
-That is at most 72 CPU minutes for the bank's configuration, about 14 minutes
-on 8 cores with the longest run at 13 minutes. The whole of ``.ci/run`` took
-CI_WALL on this machine's 8 cores (CI_USER of user time).
+That is at most 75 CPU minutes for the bank's configuration, about 14 minutes
+on 8 cores with the longest run at 12.4 minutes. Run alone on one thread,
+bank_bias_loop took 29 to 46 s and bank_kick 97 to 154 s in earlier runs
+with the schematic leaves, so the sharing inflates these figures. The whole of ``.ci/run`` took
+18 minutes 20 seconds on this machine's 8 cores (103 minutes of user time).
 
 Open items
 ----------
 
-- rst_b follows rst by a few tens of picoseconds in every column (skew
-  bench), and the replica switch cancels the reset switch's charge exactly
-  only with the two aligned. The residual stays in signoff/pending until the
-  digital CDS subtracts each column's reset level.
+- rst_b follows rst by 14 to 69 ps in every column (skew bench), and the
+  replica switch cancels the reset switch's charge exactly only with the two
+  aligned. The residual stays in signoff/pending until the digital CDS
+  subtracts each column's reset level.
 - The bank itself is not drawn, and the strip's network and decoupling are
   schematic. local_bias is drawn 64.9 um wide beside the OTA for the core,
   so the bank's 30 um strip needs it drawn again to the pitch (its 6569 um2

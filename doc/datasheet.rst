@@ -490,11 +490,12 @@ Open items
 ----------
 
 - rst and rst_b are made in the column from rst_in, and rst_b follows rst
-  by 25, 66 and 12 ps at tt, slow and fast (skew bench, extracted core). The
-  replica switch S_cm cancels the reset switch's charge exactly only with the
-  two aligned. A late rst_b costs 0.2 to 3.3 mV of dark output per ns, an
-  early one 18 to 112 mV per ns (skew_sensitivity in signoff/bank.toml), so
-  the residual is well under 0.1 mV. It stays an open item until the digital
+  by 26, 69 and 14 ps at tt, slow and fast (skew bench, extracted core and
+  switch). The replica switch S_cm cancels the reset switch's charge
+  exactly only with the two aligned. A late rst_b costs 0.28, 0.00 and 1.9 mV
+  of dark output per ns, an early one 46, 16 and 94 mV per ns
+  (skew_sensitivity in signoff/bank.toml), so the residual skew moves the
+  dark level by at most 0.03 mV. It stays an open item until the digital
   CDS subtracts each column's reset level.
 - With the output at 0.9 V the replica is off by up to -3.6% at these
   corners and -8.2% at fast_hot_low, because M7's own drain conductance

@@ -266,7 +266,9 @@ is. Building the bank found B11.
      - Every bench is timed and the times are summed in doc/bank.rst. The
        bank decks converge currents to 100 pA, which cut the kick at slow
        from 831 to 111 s.
-     - The CPU table of doc/bank.rst, and the CI time given there.
+     - The CPU table of doc/bank.rst: at most 75 CPU minutes for the
+       bank's configuration. The whole of ``.ci/run`` on this version took
+       18 minutes 20 seconds on 8 cores, 103 minutes of user time.
    * - B11
      - Found while building: every column's current steps when rst falls,
        and the bank had no decoupling between vdd and vss behind the bond
@@ -275,5 +277,5 @@ is. Building the bank found B11.
      - High
      - 500 um2 of NMOS gate (6.3 pF) between vdd and vss in every strip.
      - ``bank_gradient`` prints the dark output's spread over columns 0, 32
-       and 63: 1.3, 0.9 and 2.6 mV at tt, slow and fast. ``bank_kick``
-       prints the rails' excursion, now about 19 mV at the rst edge.
+       and 63: 1.3, 0.8 and 2.6 mV at tt, slow and fast. ``bank_kick``
+       prints the rails' excursion, now about 18 mV at the rst edge.

@@ -37,7 +37,7 @@ local_bias.
 | bank_bias | cells/bank_bias.spice | beta multiplier with rppd, cascoded and regulated by a 6 uA amplifier with a slew boost that drives vbp, with start-up; vbpc for the cascodes; the gate line vbn with its own source return vsn, one per bank |
 | local_bias | cells/local_bias.spice | per column: M7's gate vbp_out mirrored from the gate line, the tracking chain and stack whose top is vtrack, rst and rst_b made from rst_in through paths of equal delay, vcm's decoupling |
 | core | cells/core.spice | bank_bias, one local_bias and ota, a bank of one; drawn in layout/ (doc/layout.rst) |
-| tgate | cells/tgate.spice | CMOS transmission gate with half-size dummies clocked in antiphase |
+| tgate | cells/tgate.spice | CMOS transmission gate with half-size dummies clocked in antiphase; drawn in layout/ |
 | column | cells/column.spice | network (Cs, Cf, S_rst and the replica S_cm and Cp) and core; bank_column, the bank's strip of network, local_bias, ota and supply decoupling |
 | bank | cells/bank.spice | 64 bank_column strips and one bank_bias on the rails and lines, typed out by enkolo/bank_netlist.py |
 | pixel | benches/pixel.spice | bench source-follower pixel with its column sink and column-line load |
@@ -54,41 +54,43 @@ local_bias.
 
 ## Results
 
-The core is drawn in Magic (doc/layout.rst) and every bench simulates its
-extracted netlist (capacitance only) inside the schematic column, while the
-switches, capacitors and bench pixel stay schematic. The extracted figures
+The core and the switch tgate are drawn in Magic (doc/layout.rst), and every
+bench simulates their extracted netlists (capacitance only) inside the
+schematic column, while the capacitors and bench pixel stay schematic. The extracted figures
 below come from one `signoff run signoff/enkolo.toml` of this version
-(`make test`). signoff marks rows whose deck holds the schematic switch
-"met on the schematic", though the core in them is extracted. The schematic
-figures come from `make schematic`, which runs the same benches at the rows'
-corners with the schematic core. Corners are tt (1.2 V, 27 C), slow (ss,
-1.08 V, -40 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case
-passives). Each cell gives schematic / extracted.
+(`make test`). The schematic figures come from `make schematic` of this
+version, which runs the same benches at the rows' corners with the schematic
+core and switch. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C,
+worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives). Each
+cell gives schematic / extracted.
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| closed-loop gain | 3.94 to 4.06 | 3.989 / 3.989 | 3.990 / 3.991 | 3.978 / 3.978 |
-| settling error at 500 ns, 0.6 V step (mV) | 0.6 | 0.016 / 0.007 | 0.004 / 0.009 | 0.189 / 0.323 |
-| loop phase margin, worst state (deg) | 60 | 72.4 / 69.9 | 76.4 / 73.4 | 69.6 / 68.9 |
-| offset sigma, 40 samples (mV) | 2.5 | 0.27 / 0.19 | 0.25 / 0.16 | n/a |
-| bias error 5 us after 1.08 V, 1 us and 1 ms ramps (%) | 2 | 0.00, 0.37 / 0.00, 0.36 | 0.00, 0.00 / 0.00, 0.00 | 0.00, 0.71 / 0.00, 0.87 |
-| input-referred noise at 85 C, estimate (uV rms) | 300 | 169 / 168 | 163 / 162 | 179 / 177 |
-| power (mW) | 0.15 | 0.115 / 0.115 | n/a | n/a |
-| own row: bias regulation loop phase margin (deg) | 60 | 84.9 / 81.7 | 85.5 / 81.3 | 81.7 / 79.4 |
-| own row: replica density error, 0.3 V out (%) | -3 to 3 | -0.58 / -0.58 | +1.93 / +1.93 | -1.55 / -1.54 |
-| transfer error over the readout sequence (mV) | 9 | 1.72 / 1.65 | 1.44 / 1.38 | 3.28 / 3.28 |
-| model agreement at 500 ns, model against extracted (mV) | 0.2 | 0.008 | 0.008 | 0.008 |
-| own row: model's settling time against the transistors' (%) | -10 to 10 | -4.7 | -6.8 | +5.8 |
-| stretch: offset sigma (mV) | 1.2 | 0.27 / 0.19 | 0.25 / 0.16 | n/a |
-| stretch: settling error at 400 ns (mV) | 0.6 | 0.006 / 0.008 | 0.022 / 0.037 | 0.209 / 0.355 |
+| closed-loop gain | 3.94 to 4.06 | 3.989 / 3.973 | 3.990 / 3.977 | 3.977 / 3.960 |
+| settling error at 500 ns, 0.6 V step (mV) | 0.6 | 0.016 / 0.007 | 0.004 / 0.009 | 0.209 / 0.348 |
+| loop phase margin, worst state (deg) | 60 | 75.4 / 72.5 | 72.6 / 69.2 | 74.5 / 73.6 |
+| offset sigma, 40 samples (mV) | 2.5 | 0.21 / 0.19 | 0.19 / 0.20 | n/a |
+| bias error 5 us after 1.08 V, 1 us and 1 ms ramps (%) | 2 | 0.01, 0.36 / 0.01, 0.36 | 0.01, 0.00 / 0.02, 0.00 | 0.00, 0.69 / 0.00, 0.86 |
+| input-referred noise at 85 C, estimate (uV rms) | 300 | 243 / 240 | 236 / 233 | 255 / 253 |
+| power (mW) | 0.15 | 0.124 / 0.125 | n/a | n/a |
+| own row: bias regulation loop phase margin (deg) | 60 | 80.4 / 74.8 | 76.7 / 69.3 | 80.1 / 76.5 |
+| own row: replica density error, 0.3 V out (%) | -3 to 3 | -0.65 / -0.65 | +1.76 / +1.76 | -1.59 / -1.58 |
+| transfer error over the readout sequence (mV) | 9 | 1.71 / 4.02 | 1.45 / 3.56 | 3.32 / 5.98 |
+| model agreement at 500 ns, model against extracted (mV) | 0.2 | 0.008 | 0.010 | 0.002 |
+| own row: model's settling time against the transistors' (%) | -10 to 10 | -5.2 | -7.8 | -6.7 |
+| stretch: offset sigma (mV) | 1.2 | 0.21 / 0.19 | 0.19 / 0.20 | n/a |
+| stretch: settling error at 400 ns (mV) | 0.6 | 0.007 / 0.006 | 0.018 / 0.030 | 0.229 / 0.380 |
 
 The specification holds offset at tt and slow and power at tt alone, so the cells
 marked n/a are not run. A sigma from 40 samples has a standard error of about
-11%, which accounts for much of the gap between the two offset columns: with
-200 samples at tt (`signoff sim signoff/enkolo.toml offset --corner tt --samples
-200`, with and without `--schematic`) the sigma is 0.23 mV on the schematic
-and 0.20 mV extracted. The model's rows compare the model with the extracted
-core at each corner (next section). The model agreement row takes the
+11%. The drawn switch couples its two sides by 0.8 fF, which in S_rst adds to
+Cf and lowers the gain by about 0.4%, so the extracted gain and transfer
+error sit below the schematic's (doc/failures.rst). The power rose from
+0.115 to 0.125 mW with bank_bias's 6 uA amplifier, which serves one column
+in the core and 64 in the bank. The noise estimate rose from about 170 uV
+because it now adds the bound of its cross terms (next paragraph but one).
+The model's rows compare the model with the extracted core at each corner
+(next section). The model agreement row takes the
 extracted column's signed error 500 ns after amplify begins (its output then,
 less its own output 3 us later) and the model's signed error at the same
 time, driven by the same column line, and gives the magnitude of their
@@ -97,7 +99,7 @@ the sum of the two errors.
 
 The drawn core is judged on its own by `signoff run signoff/core.toml`, whose
 last line on this version is SIGNOFF PASS: no error in the kit's DRC, an LVS
-match, a loop phase margin of 69.9, 73.4 and 68.9 degrees at tt, slow and
+match, a loop phase margin of 72.5, 69.2 and 73.6 degrees at tt, slow and
 fast on the extracted core, and no violation of LU.b or the wide-metal
 spacing rules from our own script (enkolo/rules.py). The core is 187.9 um
 wide and 154.8 um high (core.area_um2 = 29083); the OTA strip within it is
@@ -109,17 +111,22 @@ Other figures of the same extracted run:
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| amplify crossover at 0.3 / 0.6 / 0.9 V out (MHz) | 12.8 / 12.6 / 12.2 | 13.9 / 13.2 / 11.9 | 9.2 / 9.7 / 9.6 |
-| amplify phase margin at 0.3 / 0.6 / 0.9 V out (deg) | 88.0 / 87.6 / 87.2 | 89.8 / 90.0 / 90.4 | 88.4 / 87.5 / 87.2 |
-| reset crossover (MHz) and phase margin (deg) | 19.9, 69.9 | 21.8, 73.4 | 16.5, 68.9 |
-| dark cycle after a 0.5 V over-range cycle (mV) | 0.009 | 0.002 | 0.023 |
-| large-signal overshoot of the 0.6 V step (mV) | 104 | 142 | 0.4 |
+| amplify crossover at 0.3 / 0.6 / 0.9 V out (MHz) | 14.3 / 14.0 / 13.3 | 17.0 / 16.0 / 14.0 | 9.5 / 10.0 / 9.9 |
+| amplify phase margin at 0.3 / 0.6 / 0.9 V out (deg) | 89.6 / 89.6 / 89.5 | 85.9 / 88.0 / 91.1 | 90.9 / 90.1 / 89.7 |
+| reset crossover (MHz) and phase margin (deg) | 23.7, 72.5 | 28.0, 69.2 | 18.1, 73.6 |
+| loop gain at 1 kHz in amplify, 0.3 / 0.6 / 0.9 V out (dB) | 49.8 / 52.2 / 48.3 | 53.6 / 54.7 / 45.3 | 35.5 / 45.7 / 44.4 |
+| dark cycle after a 0.5 V over-range cycle (mV) | 0.004 | 0.002 | 0.001 |
+| large-signal overshoot of the 0.6 V step (mV) | 102 | 142 | 0 |
 | lowest V(n1) during the step (V) | 0.14 | 0.05 | 0.31 |
-| vbp / vbpc / vtrack excursion during the step (mV) | 0.1 / 0.7 / 57 | 0.2 / 1.4 / 92 | 0.05 / 0.3 / 22 |
-| tail current (uA) | 45.2 | 31.3 | 61.7 |
-| tracking-stack margin (mV) | 231 | 71 | 366 |
-| replica density error at 0.3 / 0.6 / 0.9 V out (%) | -0.6 / -1.6 / -3.6 | +1.9 / +0.3 / -3.6 | -1.5 / -2.3 / -3.5 |
-| noise: reset sample / amplify / ADC kT/C (uV rms) | 152 / 88 / 19 | 147 / 85 / 19 | 160 / 94 / 19 |
+| vbp / vbpc / vtrack excursion during the step (mV) | 0.1 / 0.7 / 56 | 0.1 / 1.4 / 88 | 0.1 / 0.3 / 21 |
+| tail current (uA) | 45.1 | 31.2 | 62.0 |
+| tracking-stack margin (mV) | 245 | 82 | 381 |
+| replica density error at 0.3 / 0.6 / 0.9 V out (%) | -0.7 / -1.7 / -3.7 | +1.8 / +0.2 / -3.7 | -1.6 / -2.3 / -3.6 |
+| noise: frozen part / amplify / ADC kT/C (uV rms) | 161 / 91 / 19 | 156 / 88 / 19 | 168 / 99 / 19 |
+| noise: without the cross terms' bound, and its low end (uV rms) | 186, 109 | 180, 105 | 196, 113 |
+
+The loop gain at 1 kHz, the lowest point of the loop bench's sweep, is not
+yet the DC gain at fast, where its phase there is still +21 to +23 degrees.
 
 The noise row is an estimate: ngspice has no periodic noise analysis and its
 devices are silent in a transient, so the figure is summed from .noise in the
@@ -136,8 +143,8 @@ The replica MT2 copies the driver M6 at a quarter of its width, and the
 replica bench holds their current densities within 3% with the output at
 0.3 V, the reset level, where the loop has its least margin. Toward 0.9 V
 M7's own drain conductance moves M6's current away from the replica by up
-to 3.6% at these corners and 8.2% at the fast_hot_low crossing
-(doc/crossings.rst, doc/design_review.rst R14).
+to 3.7% at these corners, and by 8.2% at the fast_hot_low crossing in the
+previous version's run (doc/crossings.rst, doc/design_review.rst R14).
 
 ## Model
 
@@ -163,39 +170,42 @@ The model is then driven with the column line of the column's own settling
 deck and set against its output. The figures below are from the run that
 made the results table (extracted core). The model's read noise is a
 simpler sum than the noise bench's (white OTA noise through each closed loop
-and the kT/C terms, at 27, -40 and 85 C), and the bench's estimate at 27 C
-is 152 uV rms at tt (doc/estimate.rst). The model reaches 0.6 mV 4.7% and 6.8%
-early at tt and slow and 5.8% late at fast. It was 11.6% late at fast until
-the first stage's sinking share stopped counting the mirror's output
-conductance twice (doc/failures.rst, "The model settled late at fast").
+and the kT/C terms, at 27, -40 and 85 C). The model reaches 0.6 mV 5.2%,
+7.8% and 6.7% early at tt, slow and fast. Its closed-loop gain is the core's
+with the schematic network, without the drawn switch's 0.8 fF beside Cf.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| settling error at 500 ns, transistors / model (mV) | 0.007 / 0.015 | 0.009 / 0.001 | 0.323 / 0.331 |
-| settling error at 250 ns, transistors / model (mV) | 0.003 / 0.038 | 1.390 / 0.583 | 0.407 / 0.361 |
-| time to 0.6 mV, transistors / model (ns) | 191.7 / 182.6 | 267.4 / 249.3 | 106.6 / 112.8 |
-| loop crossover at 0.9 V out, transistors / fit (MHz) | 12.2 / 13.1 | 11.9 / 12.9 | 9.6 / 10.1 |
-| loop phase margin at 0.9 V out, transistors / fit (deg) | 87.2 / 85.9 | 90.4 / 88.1 | 87.2 / 86.9 |
-| zero over crossover z / fc, 0.9 V out | 1.06 | 0.80 | 1.73 |
-| second pole over crossover p2 / fc, 0.9 V out | 2.15 | 1.74 | 2.74 |
-| closed-loop gain | 3.986 | 3.980 | 3.979 |
-| read noise at the corner's temperature (uV rms) | 132 | 115 | 147 |
+| signed settling error at 500 ns, transistors / model (mV) | 0.007 / 0.015 | -0.009 / 0.001 | -0.347 / -0.346 |
+| signed settling error at 250 ns, transistors / model (mV) | 0.033 / 0.054 | 1.931 / 0.772 | -0.425 / -0.378 |
+| time to 0.6 mV, transistors / model (ns) | 198.6 / 188.4 | 279.0 / 257.3 | 124.0 / 115.6 |
+| loop crossover at 0.9 V out, transistors / fit (MHz) | 13.3 / 14.4 | 14.0 / 15.0 | 9.9 / 10.5 |
+| loop phase margin at 0.9 V out, transistors / fit (deg) | 89.6 / 87.4 | 91.2 / 87.6 | 89.8 / 89.2 |
+| zero over crossover z / fc, 0.9 V out | 0.84 | 0.58 | 1.49 |
+| second pole over crossover p2 / fc, 0.9 V out | 2.14 | 1.75 | 2.77 |
+| closed-loop gain | 3.986 | 3.980 | 3.978 |
+| read noise at the corner's temperature (uV rms) | 136 | 121 | 151 |
 
 The planted circuit fault short_sampling_cap (tests/faults) leaves one of
 the four Cs units out of the network. The gain row catches it (2.994 at tt),
 and the model bench prints the moved figures before its settling deck gives
 up on the short step: Cs 600 fF instead of 800, a closed-loop gain of 2.991
 and a loop crossover of 16.1 MHz at tt (`signoff sim` of the gain and model
-benches on a patched copy).
+benches on a patched copy of the previous version). The CI fault run of this
+version catches it on the gain row. The planted fault
+swapped_regulation_inputs swaps the inputs of bank_bias's regulation
+amplifier, and the startup row misses on it by 92 to 94% at every corner.
 
 `make tracking` runs the model bench at the three corners and five
 crossings, once as built and once with the Rz gates held at vtrack's tt
 level, and records z / fc, p2 / fc and the phase margin in
-doc/tracking.rst. With tracking the transistors' margin stays between 84.8
-and 94.3 degrees; held at the tt level it falls to 43 degrees at slow and 35
-at slow_fast_passives. `make estimate` draws a 1024-column bank from the 40-sample
-offset run and the model (doc/estimate.rst), and `make datasheet` makes the
-curves of doc/datasheet.rst.
+doc/tracking.rst. In its run on the previous version (the single column with
+a bias of its own, before bank_bias and local_bias), with tracking the
+transistors' margin stayed between 84.8 and 94.3 degrees; held at the tt
+level it fell to 43 degrees at slow and 35 at slow_fast_passives. That run,
+`make crossings`, `make estimate` (a 1024-column bank drawn from the
+40-sample offset run and the model, doc/estimate.rst) and `make datasheet`
+(the curves of doc/datasheet.rst) have not been rerun on this version.
 
 What is not done yet stands in signoff/pending and is printed by every CI run:
 the residual rst to rst_b skew, the bank's own layout, and the digital
@@ -211,13 +221,13 @@ its rows at tt, slow and fast with every leaf extracted (figures from
 
 | row | limit | tt | slow | fast |
 |---|---|---|---|---|
-| bank_kick: worst of 63 stepping columns at 500 ns (mV) | 0.6 | 0.086 | 0.044 | 0.230 |
-| bank_kick: dark column beside them at 500 ns (mV) | 0.3 | 0.084 | 0.048 | 0.255 |
+| bank_kick: worst of 63 stepping columns at 500 ns (mV) | 0.6 | 0.086 | 0.044 | 0.228 |
+| bank_kick: dark column beside them at 500 ns (mV) | 0.3 | 0.084 | 0.048 | 0.254 |
 | bank_startup: bias error 5 us after a 1 us ramp (%) | 2 | 0.11 | 0.06 | 0.33 |
 | bank_bias_loop: phase margin with 64 tails (deg) | 60 | 79.1 | 81.7 | 78.3 |
 | bank_power: analog power per column (mW) | 0.15 | 0.094 | n/a | n/a |
 | bank_gradient: spread of the gate-line current, columns 0, 32, 63 (%) | 1 | 0.20 | 0.19 | 0.22 |
-| dark output's spread, columns 0, 32, 63 (mV) | none | 1.3 | 0.9 | 2.6 |
+| dark output's spread, columns 0, 32, 63 (mV) | none | 1.3 | 0.8 | 2.6 |
 
 The analog bank draws 0.094 mW a column at tt, against 0.115 mW for the
 single column of the previous version with a bias of its own. Each drawn
