@@ -117,8 +117,11 @@ rows.
 Runs
 ----
 
-Every figure below is marked with its source, and each source is one run of
-this version:
+Every figure below is marked with its source. The extracted, schematic,
+model and core sources are runs of this version. The crossings, the
+1024-column estimate and the curves are runs of the previous version, the
+single column with a bias of its own and a schematic switch, and have not
+been rerun since the bias was split into bank_bias and local_bias:
 
 .. list-table::
    :header-rows: 1
@@ -128,11 +131,13 @@ this version:
      - What is simulated
    * - extracted
      - ``signoff run signoff/enkolo.toml`` (``make test``)
-     - the core extracted from its layout (capacitance only) inside the
-       schematic column, with schematic switches, capacitors and bench pixel
+     - the core and the switch tgate extracted from their layouts
+       (capacitance only) inside the schematic column, with schematic
+       capacitors and bench pixel
    * - schematic
      - ``make schematic``
-     - the same benches at the same corners with the schematic core
+     - the same benches at the same corners with the schematic core and
+       switch
    * - model
      - ``signoff run signoff/enkolo.toml`` (its model bench)
      - the Python model of the column, fitted to block runs of the
@@ -170,145 +175,145 @@ run". Offset is held at tt and slow and power at tt alone.
      - schematic
      - 3.989
      - 3.990
-     - 3.978
+     - 3.977
    * -
      -
      - extracted
-     - 3.989
-     - 3.991
-     - 3.978
+     - 3.973
+     - 3.977
+     - 3.960
    * -
      -
      - model
      - 3.986
      - 3.980
-     - 3.979
+     - 3.978
    * - Settling error 500 ns after amplify begins, 0.6 V output step (mV)
      - at most 0.6
      - schematic
      - 0.016
      - 0.004
-     - 0.189
+     - 0.209
    * -
      -
      - extracted
      - 0.007
      - 0.009
-     - 0.323
+     - 0.348
    * -
      -
      - model
      - 0.015
      - 0.001
-     - 0.331
+     - 0.346
    * - Model settling error against the transistors', 500 ns (mV)
      - at most 0.2
      - model
      - 0.008
-     - 0.008
-     - 0.008
+     - 0.010
+     - 0.002
    * - Own row: model's time to 0.6 mV against the transistors' (%)
      - -10 to 10
      - model
-     - -4.7
-     - -6.8
-     - +5.8
+     - -5.2
+     - -7.8
+     - -6.7
    * - Loop phase margin, worst state (deg)
      - at least 60
      - schematic
-     - 72.4
-     - 76.4
-     - 69.6
+     - 75.4
+     - 72.6
+     - 74.5
    * -
      -
      - extracted
-     - 69.9
-     - 73.4
-     - 68.9
+     - 72.5
+     - 69.2
+     - 73.6
    * - Offset sigma, 40 samples (mV)
      - at most 2.5
      - schematic
-     - 0.27
-     - 0.25
+     - 0.21
+     - 0.19
      - not run
    * -
      -
      - extracted
      - 0.19
-     - 0.16
+     - 0.20
      - not run
    * - Bias error 5 us after vdd crosses 1.08 V, 1 us and 1 ms ramps (%)
      - at most 2
      - schematic
-     - 0.00, 0.37
-     - 0.00, 0.00
-     - 0.00, 0.71
+     - 0.01, 0.36
+     - 0.01, 0.00
+     - 0.00, 0.69
    * -
      -
      - extracted
-     - 0.00, 0.36
-     - 0.00, 0.00
-     - 0.00, 0.87
+     - 0.01, 0.36
+     - 0.02, 0.00
+     - 0.00, 0.86
    * - Input-referred noise at 85 C, estimate (uV rms)
      - at most 300
      - schematic
-     - 169
-     - 163
-     - 179
+     - 243
+     - 236
+     - 255
    * -
      -
      - extracted
-     - 168
-     - 162
-     - 177
+     - 240
+     - 233
+     - 253
    * - Power (mW)
      - at most 0.15
      - schematic
-     - 0.115
+     - 0.124
      - not run
      - not run
    * -
      -
      - extracted
-     - 0.115
+     - 0.125
      - not run
      - not run
    * - Transfer error over a readout sequence (mV)
      - at most 9
      - schematic
-     - 1.72
-     - 1.44
-     - 3.28
+     - 1.71
+     - 1.45
+     - 3.32
    * -
      -
      - extracted
-     - 1.65
-     - 1.38
-     - 3.28
+     - 4.02
+     - 3.56
+     - 5.98
    * - Bias regulation loop phase margin (deg)
      - at least 60
      - schematic
-     - 84.9
-     - 85.5
-     - 81.7
+     - 80.4
+     - 76.7
+     - 80.1
    * -
      -
      - extracted
-     - 81.7
-     - 81.3
-     - 79.4
+     - 74.8
+     - 69.3
+     - 76.5
    * - Replica density error, 0.3 V out (%)
      - -3 to 3
      - schematic
-     - -0.58
-     - +1.93
-     - -1.55
+     - -0.65
+     - +1.76
+     - -1.59
    * -
      -
      - extracted
-     - -0.58
-     - +1.93
-     - -1.54
+     - -0.65
+     - +1.76
+     - -1.58
 
 The transfer error is the worst output error over a pixel sequence through
 reset, sample and amplify, against four times the pixel step. The last two
@@ -319,7 +324,11 @@ extracted core, and the model's agreement row is met at every corner.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
 the figure is summed from .noise in the reset and amplify states, with the
-weighting of the double sample and the ADC's kT/C.
+weighting of the double sample and the ADC's kT/C. The noise frozen on both
+inputs when the switches open comes from one run, and the figure adds the
+Cauchy-Schwarz bound of the cross terms that magnitudes alone cannot give,
+so it leans high: without the bound it would be 186, 180 and 196 uV rms at
+tt, slow and fast.
 
 Stretch goals
 ~~~~~~~~~~~~~
@@ -336,27 +345,27 @@ Stretch goals
    * - Offset sigma, 40 samples (mV)
      - at most 1.2
      - schematic
-     - 0.27
-     - 0.25
+     - 0.21
+     - 0.19
      - not run
    * -
      -
      - extracted
      - 0.19
-     - 0.16
+     - 0.20
      - not run
    * - Settling error 400 ns after amplify begins (mV)
      - at most 0.6
      - schematic
-     - 0.006
-     - 0.022
-     - 0.209
+     - 0.007
+     - 0.018
+     - 0.229
    * -
      -
      - extracted
-     - 0.008
-     - 0.037
-     - 0.355
+     - 0.006
+     - 0.030
+     - 0.380
 
 Both stretch goals are met.
 
@@ -373,42 +382,46 @@ These come from the extracted run.
      - slow
      - fast
    * - Amplify crossover, 0.9 V out (MHz)
-     - 12.2
-     - 11.9
-     - 9.6
+     - 13.3
+     - 14.0
+     - 9.9
    * - Amplify phase margin, 0.9 V out (deg)
-     - 87.2
-     - 90.4
-     - 87.2
+     - 89.5
+     - 91.1
+     - 89.7
    * - Reset crossover (MHz)
-     - 19.9
-     - 21.8
-     - 16.5
+     - 23.7
+     - 28.0
+     - 18.1
    * - Tail current (uA)
-     - 45.2
-     - 31.3
-     - 61.7
+     - 45.1
+     - 31.2
+     - 62.0
    * - Large-signal overshoot of the 0.6 V step (mV)
-     - 104
+     - 102
      - 142
-     - 0.4
+     - 0
    * - Dark cycle after a 0.5 V over-range cycle (mV)
-     - 0.009
+     - 0.004
      - 0.002
-     - 0.023
-   * - Noise parts: reset sample / amplify / ADC kT/C (uV rms)
-     - 152 / 88 / 19
-     - 147 / 85 / 19
-     - 160 / 94 / 19
+     - 0.001
+   * - Noise parts: frozen part / amplify / ADC kT/C (uV rms)
+     - 161 / 91 / 19
+     - 156 / 88 / 19
+     - 168 / 99 / 19
 
 At the five crossings of ``make crossings`` (slow MOS with hot or fast
-passives, fast MOS with cold, low supply or slow passives) every row holds
-on the extracted core. The smallest margins there are a phase margin of 66.8
+passives, fast MOS with cold, low supply or slow passives) every row held
+on the extracted core of the previous version, the single column with a
+bias of its own, which has not been rerun here. The tracking stack's margin
+at slow_hot is 23.8 mV on this version (``signoff sim crossings/enkolo.toml
+startup --corner slow_hot --at tramp=1u``). The smallest margins there are a phase margin of 66.8
 degrees at fast_cold, a gain of 3.957 and a transfer error of 6.05 mV at
-fast_hot_low, and 7 mV of tracking-stack headroom at slow_hot.
+fast_hot_low, and 7 mV of tracking-stack headroom at slow_hot. With the
+drawn switch the gain sits about 0.4% lower than it did there.
 
 ``make estimate`` draws 1024 columns at tt from the extracted offset, gain and
-noise runs. The 40 offset samples have a mean of -0.296 mV and a sigma of
+noise runs. Its figures are from the previous version's runs. The 40 offset samples have a mean of -0.296 mV and a sigma of
 0.187 mV, the gain has a relative sigma of 0.096%, and the temporal noise is
 152 uV rms at 27 C and 168 uV rms at 85 C, all referred to the input.
 
@@ -427,7 +440,7 @@ violation.
 Curves
 ------
 
-The curves are drawn by ``make datasheet`` on this version. It runs the
+The curves were drawn by ``make datasheet`` on the previous version. It runs the
 loop, noise, start-up and model benches at tt, slow and fast into
 build/datasheet, and then ``doc/plot_datasheet.py`` reads those runs and the
 tracking table build/tracking/tracking.csv.
