@@ -23,8 +23,9 @@ crossings/enkolo.toml, outside CI. Mismatch is off.
    * - fast_slow_passives
      - ff, 1.32 V, 85 C, worst case
 
-Results of ``make crossings`` on this version, with the extracted core
-(build/gds/core.gds, capacitance only) in the schematic column:
+Results of ``make crossings`` on this version, with the extracted core and
+switch (build/gds/core.gds and tgate.gds, capacitance only) in the schematic
+column:
 
 .. list-table::
    :header-rows: 1
@@ -40,61 +41,67 @@ Results of ``make crossings`` on this version, with the extracted core
      - Replica density error, 0.3 V out (%)
      - Replica density error, 0.9 V out (%)
    * - slow_hot
-     - 74.3
-     - 3.977
-     - 3.47
-     - -0.75
+     - 76.0
+     - 3.963
+     - 5.49
+     - -0.74
      - 0.02
-     - 50.6
-     - 7
-     - +2.18
-     - -5.07
+     - 50.2
+     - 24
+     - +1.61
+     - -5.55
    * - fast_cold
-     - 66.8
-     - 3.992
-     - 1.29
-     - -0.01
-     - 0.00
+     - 70.1
+     - 3.974
+     - 3.99
+     - -0.20
+     - 0.02
      - 39.9
-     - 445
-     - -1.99
-     - -4.66
+     - 456
+     - -2.03
+     - -4.71
    * - fast_hot_low
-     - 70.3
-     - 3.957
-     - 6.05
-     - -1.33
+     - 74.5
+     - 3.940
+     - 8.57
+     - -1.54
      - 0.00
-     - 62.3
-     - 126
-     - -0.14
-     - -8.22
+     - 62.7
+     - 141
+     - -0.23
+     - -8.31
    * - slow_fast_passives
-     - 67.5
-     - 3.988
-     - 1.80
-     - -0.17
-     - 0.00
-     - 40.0
-     - 35
-     - +2.99
-     - -2.66
+     - 62.8
+     - 3.971
+     - 4.43
+     - -0.15
+     - 0.01
+     - 39.9
+     - 46
+     - +2.71
+     - -2.92
    * - fast_slow_passives
-     - 69.6
-     - 3.986
-     - 2.00
-     - -0.56
+     - 74.6
+     - 3.972
+     - 4.19
+     - -0.74
      - 0.00
-     - 48.0
-     - 432
-     - -1.99
-     - -4.01
+     - 48.3
+     - 446
+     - -2.02
+     - -4.04
 
 Every row holds at every crossing, and so does the own row on the replica's
-density at 0.3 V out; its worst is +2.99% at slow_fast_passives. With the
-output at 0.9 V the replica is off by up to -8.2% at fast_hot_low, because
+density at 0.3 V out; its worst is +2.71% at slow_fast_passives. With the
+output at 0.9 V the replica is off by up to -8.3% at fast_hot_low, because
 M7's own drain conductance moves I(M6) and MT2 can't follow it; that figure
 has no row (doc/design_review.rst R14).
+
+The gain at fast_hot_low is 3.9402, 0.0002 above the specification's 3.94.
+The drawn switch couples its two sides by 0.8 fF beside Cf, which lowers
+the gain by about 0.4% everywhere (doc/failures.rst), and fast_hot_low had
+the least gain before. Its transfer error, 8.57 mV against 9, is the other
+thin figure.
 
 The reset state holds the least margin everywhere. An earlier version with
 Cc2 cut to 1.8 pF and Rz2 at 4.0 um gave 61.2 degrees at slow_fast_passives
@@ -102,10 +109,10 @@ with the extracted core, where the constant-gm bias drives its highest
 current into the smallest capacitors; Cc2 is back at 2.4 pF with Rz2 at
 4.6 um (doc/failures.rst, "Cc2 trimmed too far").
 
-The tracking stack has 7 mV above MT1's saturation voltage at slow_hot, the
-tightest figure here. At fast_hot_low the gain is 3.957 and the transfer
-error 6.0 mV, the smallest margins of the rows. The driver's self-cascode is
-near the edge of saturation with 0.3 V at the output there.
+The tracking stack has 24 mV above MT1's saturation voltage at slow_hot,
+against 7 mV before MT3 was widened for the bank's rails (doc/bank.rst).
+The driver's self-cascode is near the edge of saturation with 0.3 V at the
+output at fast_hot_low.
 
 Before the core was drawn, the first schematic runs found two faults, both
 in doc/failures.rst:

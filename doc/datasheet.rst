@@ -81,11 +81,11 @@ Operating conditions
      - 500 ns after amplify begins
 
 The dark level is not exactly vcm. In reset the OTA holds out at vcm less its
-reset-state error, and the output range starts there. In the loop bench
-(output_reset_v) the dark level is 1.1 mV below vcm at tt, 0.3 mV at slow,
-5.0 mV at fast and 5.1 mV at the fast_hot_low crossing, on the schematic core
-(``signoff sim ... loop --schematic``). A 0.6 V step therefore ends at about
-0.895 V there, not 0.9 V.
+reset-state error, and the output range starts there. 500 ns after rst falls
+with a dark pixel the output is 1.25 mV below vcm at tt, 0.46 mV at slow and
+6.03 mV at fast (skew bench), and 6.16 mV below at the fast_hot_low crossing
+(offset bench, ``make crossings``), all on the extracted core and switch. A
+0.6 V step therefore ends at about 0.894 V there, not 0.9 V.
 
 We judge the column at three corners. Mismatch is off except in the offset
 rows.
@@ -118,8 +118,8 @@ Runs
 ----
 
 Every figure below is marked with its source. The extracted, schematic,
-model and core sources are runs of this version. The crossings, the
-1024-column estimate and the curves are runs of the previous version, the
+model and core sources are runs of this version. The 1024-column
+estimate and the curves are runs of the previous version, the
 single column with a bias of its own and a schematic switch, and have not
 been rerun since the bias was split into bank_bias and local_bias:
 
@@ -147,7 +147,7 @@ been rerun since the bias was split into bank_bias and local_bias:
      - DRC, LVS, extraction and our own rule script on the drawn core
    * - crossings
      - ``make crossings``
-     - the extracted core at five further crossings of the ranges
+     - the extracted core and switch at five further crossings of the ranges
    * - bank
      - ``make estimate``
      - the extracted core at tt, drawn into a bank of 1024 columns
@@ -411,14 +411,11 @@ These come from the extracted run.
      - 168 / 99 / 19
 
 At the five crossings of ``make crossings`` (slow MOS with hot or fast
-passives, fast MOS with cold, low supply or slow passives) every row held
-on the extracted core of the previous version, the single column with a
-bias of its own, which has not been rerun here. The tracking stack's margin
-at slow_hot is 23.8 mV on this version (``signoff sim crossings/enkolo.toml
-startup --corner slow_hot --at tramp=1u``). The smallest margins there are a phase margin of 66.8
-degrees at fast_cold, a gain of 3.957 and a transfer error of 6.05 mV at
-fast_hot_low, and 7 mV of tracking-stack headroom at slow_hot. With the
-drawn switch the gain sits about 0.4% lower than it did there.
+passives, fast MOS with cold, low supply or slow passives) every row holds
+on the extracted core and switch (doc/crossings.rst). The smallest margins
+there are a gain of 3.9402 and a transfer error of 8.57 mV at fast_hot_low,
+against 3.94 and 9, and a phase margin of 62.8 degrees at
+slow_fast_passives. The tracking stack has 24 mV of headroom at slow_hot.
 
 ``make estimate`` draws 1024 columns at tt from the extracted offset, gain and
 noise runs. Its figures are from the previous version's runs. The 40 offset samples have a mean of -0.296 mV and a sigma of
@@ -511,5 +508,5 @@ Open items
   dark level by at most 0.03 mV. It stays an open item until the digital
   CDS subtracts each column's reset level.
 - With the output at 0.9 V the replica is off by up to -3.6% at these
-  corners and -8.2% at fast_hot_low, because M7's own drain conductance
+  corners and -8.3% at fast_hot_low, because M7's own drain conductance
   moves the current of M6 and MT2 can't follow it. No row holds this figure.

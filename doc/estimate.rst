@@ -51,8 +51,9 @@ Assumptions
 Results
 -------
 
-The figures below were printed by ``make estimate`` on this version, from the
-extracted core at tt. The offset and model runs are at 27 C. Offsets, noise
+The figures below were printed by ``make estimate`` on the previous version,
+the single column with a bias of its own and a schematic switch, from the
+extracted core at tt; they have not been rerun since the bias was split. The offset and model runs are at 27 C. Offsets, noise
 and the input-referred gain error are referred to the column's input.
 
 .. list-table::

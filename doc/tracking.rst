@@ -6,6 +6,10 @@ the driver M6 at a quarter of its width. As the driver's 1/gm moves with
 process, supply and temperature, vtrack moves Rz with it, and the zero of
 the Miller branch keeps its place against the loop's crossover.
 
+The figures here come from ``make tracking`` on the previous version, the
+single column with a bias of its own, and have not been rerun since the bias
+was split into bank_bias and local_bias.
+
 ``make tracking`` runs the model bench at the three corners and the five
 crossings twice: once as built, and once with the Rz gates held at vtrack's
 level at tt (0.837 V) by the bench, which changes nothing in the product.

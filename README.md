@@ -143,8 +143,11 @@ The replica MT2 copies the driver M6 at a quarter of its width, and the
 replica bench holds their current densities within 3% with the output at
 0.3 V, the reset level, where the loop has its least margin. Toward 0.9 V
 M7's own drain conductance moves M6's current away from the replica by up
-to 3.7% at these corners, and by 8.2% at the fast_hot_low crossing in the
-previous version's run (doc/crossings.rst, doc/design_review.rst R14).
+to 3.7% at these corners and 8.3% at the fast_hot_low crossing
+(doc/crossings.rst, doc/design_review.rst R14). At that crossing the gain
+is 3.9402, 0.0002 above the specification's 3.94, and the transfer error
+8.57 mV against 9 (`make crossings`): the drawn switch's 0.8 fF beside Cf
+took 0.4% of the gain's margin.
 
 ## Model
 
@@ -203,9 +206,10 @@ doc/tracking.rst. In its run on the previous version (the single column with
 a bias of its own, before bank_bias and local_bias), with tracking the
 transistors' margin stayed between 84.8 and 94.3 degrees; held at the tt
 level it fell to 43 degrees at slow and 35 at slow_fast_passives. That run,
-`make crossings`, `make estimate` (a 1024-column bank drawn from the
-40-sample offset run and the model, doc/estimate.rst) and `make datasheet`
-(the curves of doc/datasheet.rst) have not been rerun on this version.
+`make estimate` (a 1024-column bank drawn from the 40-sample offset run and
+the model, doc/estimate.rst) and `make datasheet` (the curves of
+doc/datasheet.rst) have not been rerun on this version; `make crossings`
+has (doc/crossings.rst).
 
 What is not done yet stands in signoff/pending and is printed by every CI run:
 the residual rst to rst_b skew, the bank's own layout, and the digital
