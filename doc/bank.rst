@@ -59,7 +59,9 @@ and 14 ps at tt, slow and fast on the extracted core and switch, and
 skew_sensitivity reads 0.28, 0.00 and 1.9 mV of dark output per ns on the
 late side against 46, 16 and 94 mV per ns on the early side, so the
 residual moves the dark level by at most 0.03 mV. vcm is decoupled by 1 pF in
-every column, so 64 replica switches opening together do not move it.
+every column against the charge of 64 replica switches opening together.
+In bank_kick it still follows the rails by 17 to 19 mV at the rst edge and
+is back within 0.6 mV by the pixel step.
 
 Every strip carries 500 um2 of NMOS gate (6.3 pF at tt) between vdd and vss.
 The current of every column steps when rst falls, and without it the rails
