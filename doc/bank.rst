@@ -61,7 +61,7 @@ late side against 46, 16 and 94 mV per ns on the early side, so the
 residual moves the dark level by at most 0.03 mV. vcm is decoupled by 1 pF in
 every column against the charge of 64 replica switches opening together.
 In bank_kick it still follows the rails by 17 to 19 mV at the rst edge and
-is back within 0.6 mV by the pixel step.
+moves by at most 0.6 mV from the pixel step on.
 
 Every strip carries 500 um2 of NMOS gate (6.3 pF at tt) between vdd and vss.
 The current of every column steps when rst falls, and without it the rails
