@@ -66,7 +66,7 @@ XC3 vbpc vss cap_cmim w=10u l=10u
 * One unit current into an NMOS diode whose gate runs along the bank. Each column's
 * local_bias mirrors it against vsn, a return that carries only the mirror currents,
 * so the rails' drop does not reach the mirror's gate-source voltage.
-XM33 vbn vbp vdd vdd sg13_lv_pmos w=2u l=2u                   ; one unit, 2.5 uA
+XM33 vbn vbp vdd vdd sg13_lv_pmos w=2u l=2u                   ; one unit, about 2.9 uA at tt
 XM34 vbn vbn vsn vss sg13_lv_nmos w=2u l=8u ng=2              ; long to hold the ratio over drain voltage
 
 * START-UP

@@ -4,7 +4,7 @@
 * M7 in the OTA runs at half the unit current density, so it is still saturated
 * with 0.18 V across it (0.9 V out at slow). Half a unit current is mirrored from
 * the bank's gate line into one unit diode to set its gate.
-XM35 vbp_out vbn vsn vss sg13_lv_nmos w=1u l=8u               ; one finger of XM34, 1.25 uA
+XM35 vbp_out vbn vsn vss sg13_lv_nmos w=1u l=8u               ; one finger of XM34, 1.43 uA at tt
 XM36 vbp_out vbp_out vdd vdd sg13_lv_pmos w=2u l=2u           ; unit diode at half density
 
 * TRACKING

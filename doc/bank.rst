@@ -26,7 +26,8 @@ sized for 64 tails. vbp of a full bank carries 48 pF of tail gates, which
 becomes the regulation loop's dominant pole, so the amplifier runs at about
 6 uA. A boost (XM41 to XM47) turns on only while the multiplier runs below its
 current. It pulls vbp and vbpc down at 28 to 43 uA and lifts the gate line, so
-that start-up is a slew of about 0.7 V/us followed by the loop's settling.
+that start-up is a slew of about 0.7 V/us followed by the loop's settling
+(schematic bank_startup runs while it was sized).
 The start-up kicks vbp and vbpc together from a mirrored 1 uA branch, since
 the multiplier's cascodes stay off until vbpc comes down, and lets go once
 vbp nears its level. In a bank of one the 2.2 pF of XM12 on vbp is the
@@ -47,8 +48,9 @@ own vsn tap into M7's gate diode XM36 (vbp_out), and XM37, one unit of M7,
 feeds the tracking chain and stack whose top is vtrack. The replica MT2
 stands beside its own M6, so a column's kick stays in its own references.
 MT3 is 5.2 um wide at the same 2 um length as Rz1 and Rz2, which gives the
-stack 23.8 mV of margin at slow_hot on the extracted core, against 7 mV
-before, because the bank's rails and bond wires take about 4.5 mV of it.
+stack 23.8 mV of margin at slow_hot on the extracted core (``signoff sim
+crossings/enkolo.toml startup --corner slow_hot --at tramp=1u``), against
+7 mV before, because the bank's rails and bond wires take about 4.5 mV of it.
 
 rst and rst_b are made in each column from rst_in. Two inverters square
 rst_in up first, then rst goes through two inverters and rst_b through an
@@ -63,7 +65,8 @@ every column against the charge of 64 replica switches opening together.
 In bank_kick it still follows the rails by 17 to 19 mV at the rst edge and
 moves by at most 0.6 mV from the pixel step on.
 
-Every strip carries 500 um2 of NMOS gate (6.3 pF at tt) between vdd and vss.
+Every strip carries 500 um2 of NMOS gate between vdd and vss (6.3 pF at tt
+in an ngspice AC run of the device alone).
 The current of every column steps when rst falls, and without it the rails
 rang 30 to 60 mV on the bond wires and each column froze a different part
 of that (doc/failures.rst).

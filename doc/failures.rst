@@ -270,7 +270,8 @@ by about 0.5 uA. Fix: a start-up kick on vbpc as well as vbp, mirrored from
 one 1 uA branch so that its strength is set, released by vbp itself once it
 nears its level. The follower gate's capacitor XC2 was cut to 10 x 10 um.
 bank_startup then settles within 2% 2.5, 3.0 and 2.2 us after the supply
-crosses 1.08 V at tt, slow and fast (schematic leaves).
+crosses 1.08 V at tt, slow and fast (``signoff sim signoff/bank.toml
+bank_startup --schematic``).
 
 The boost detector sat at its threshold
 ---------------------------------------
@@ -278,7 +279,8 @@ The boost detector sat at its threshold
 XM42, which sets the current the boost must exceed, sank 2.75 uA with three
 1 um fingers, as much as XM41 copies from the amplifier in a settled loop,
 because of its drain voltage. The boost then stayed half on and the bias
-loop's gain fell from 31.7 to 17 to 20 dB. Two fingers restored 29.7 dB.
+loop's gain fell from 31.7 to 17 to 20 dB. Two fingers restored 29.7 dB
+(bank_bias_loop, schematic).
 
 The bank's operating point failed
 ---------------------------------
@@ -286,7 +288,7 @@ The bank's operating point failed
 The 64-column start-up deck spent about 70 s of a 216 s run in gmin and
 source stepping from a supply at 0 V, and then failed them. It starts from
 uic instead, since the supply ramps from 0 V anyway, and slow dropped to
-132 s.
+132 s (schematic leaves).
 
 The start-up kick leaked into vbp at fast
 -----------------------------------------
@@ -316,8 +318,10 @@ The reset buffers' skew followed the rst_in edge
 
 The first reset buffers in local_bias gave +35 ps of skew between rst and
 rst_b with a 2 ns rst_in edge, because the inverter chain and the
-transmission-gate path switched at different points of the slow ramp. Two
-inverters now square rst_in up before the paths split.
+transmission-gate path switched at different points of the slow ramp
+(skew bench). Two inverters now square rst_in up before the paths split,
+and the skew is 26, 69 and 14 ps at tt, slow and fast on the extracted
+core and switch.
 
 A bench net collided with the bank's gate line
 ----------------------------------------------

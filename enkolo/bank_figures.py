@@ -5,7 +5,6 @@ python3 -m enkolo.bank_figures kick|gradient. It reads the run folder given by
 SIGNOFF_DIR (or the current folder) and prints 'name = value' lines.
 """
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -13,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from .bank_netlist import COLUMNS, FINAL_AT, LINES, MIDDLE, READ_AT, RESET_FALLS, RETURN, STEP_AT, TAPS
-from .spice import BenchError, read_figures, read_table
+from .spice import BenchError, read_figures, read_table, run_post
 
 FULL_SCALE = 0.6     # V at the output
 STEP_TOLERANCE = 0.1  # of full scale, for a step to count as stepping or dark
@@ -165,17 +164,7 @@ COMMANDS = {"kick": kick, "gradient": gradient}
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in COMMANDS:
-        print(f"usage: python3 -m enkolo.bank_figures {'|'.join(COMMANDS)}", file=sys.stderr)
-        return 2
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        COMMANDS[argv[0]](folder)
-    except BenchError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_post(COMMANDS, "enkolo.bank_figures", argv)
 
 
 if __name__ == "__main__":

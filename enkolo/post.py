@@ -7,14 +7,12 @@ SIGNOFF_DIR (or the current folder) and prints 'name = value' lines.
 
 import cmath
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from . import loop, noise, transfer
-from .spice import BenchError, read_figures, read_table
+from .spice import BenchError, read_figures, read_table, run_post
 
 CYCLES = 7
 DARK = 1
@@ -98,17 +96,7 @@ COMMANDS = {"column": column, "loop": loop_margins, "noise": noise_sum}
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in COMMANDS:
-        print(f"usage: python3 -m enkolo.post {'|'.join(COMMANDS)}", file=sys.stderr)
-        return 2
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        COMMANDS[argv[0]](folder)
-    except BenchError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_post(COMMANDS, "enkolo.post", argv)
 
 
 if __name__ == "__main__":

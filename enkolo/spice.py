@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -97,3 +98,19 @@ def signoff_environment(*parameters):
     except KeyError as error:
         raise BenchError(f"signoff's environment is incomplete ({error})") from None
     return folder, header, netlist, values
+
+
+def run_post(commands, prog, argv=None):
+    """Run one post script's command on the run folder that signoff names; 2 on bad use, 1 on a BenchError."""
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in commands:
+        print(f"usage: python3 -m {prog} {'|'.join(commands)}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        commands[argv[0]](folder)
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
