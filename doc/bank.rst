@@ -309,7 +309,7 @@ That is at most 75 CPU minutes for the bank's configuration, about 14 minutes
 on 8 cores with the longest run at 12.4 minutes. Run alone on one thread,
 bank_bias_loop took 29 to 46 s and bank_kick 97 to 154 s in earlier runs
 with the schematic leaves, so the sharing inflates these figures. The whole of ``.ci/run`` took
-19 minutes 23 seconds on this machine's 8 cores (109 minutes of user time).
+20 minutes 6 seconds on this machine's 8 cores (111 minutes of user time).
 
 Open items
 ----------

@@ -268,7 +268,7 @@ is. Building the bank found B11.
        from 831 to 111 s.
      - The CPU table of doc/bank.rst: at most 75 CPU minutes for the
        bank's configuration. The whole of ``.ci/run`` on this version took
-       19 minutes 23 seconds on 8 cores, 109 minutes of user time.
+       20 minutes 6 seconds on 8 cores, 111 minutes of user time.
    * - B11
      - Found while building: every column's current steps when rst falls,
        and the bank had no decoupling between vdd and vss behind the bond
