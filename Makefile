@@ -5,7 +5,7 @@ MODELS := $(KIT)/models
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup layout picture pytest signoff test tt schematic thresholds crossings tracking estimate datasheet clean
+.PHONY: all setup layout picture pytest signoff test tt schematic thresholds crossings startup tracking estimate datasheet clean
 
 all: test
 
@@ -126,11 +126,26 @@ crossings: setup layout
 	@missed=0; \
 	for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES) startup; do \
-	    case $$bench in startup) extra="--at tramp=1u";; *) extra="--samples 0";; esac; \
+	    case $$bench in startup) extra="--at tramp=1u,1m";; *) extra="--samples 0";; esac; \
 	    signoff sim crossings/enkolo.toml $$bench --corner $$corner $$extra \
 	      > build/crossings/$$bench.$$corner.log 2>&1 || missed=1; \
 	    grep -E "^row |^$$bench " build/crossings/$$bench.$$corner.log | cut -c1-240; \
 	  done; \
+	done; \
+	test $$missed = 0
+
+# START-UP AT THE TOP OF THE SUPPLY RANGE
+# the 1 ms ramp is read at 1.087 V against the settled bias, so each MOS corner is
+# also run at 1.32 V, cold and hot; both ramps, extracted core, outside CI
+STARTUP_CORNERS := tt slow fast typical_cold_high typical_hot_high slow_cold_high slow_hot_high fast_cold
+
+startup: setup layout
+	@mkdir -p build/startup
+	@missed=0; \
+	for corner in $(STARTUP_CORNERS); do \
+	  signoff sim crossings/enkolo.toml startup --corner $$corner --at tramp=1u,1m \
+	    --out build/startup/$$corner > build/startup/$$corner.log 2>&1 || missed=1; \
+	  grep -E "^row |^startup " build/startup/$$corner.log | cut -c1-400; \
 	done; \
 	test $$missed = 0
 
