@@ -1,17 +1,18 @@
 .subckt bank_bias vdd vss vbp vbpc vbn vsn
 
 * MULTIPLIER
-* Both PMOS branches are unit source and unit cascode stacks like the OTA tail, and the
-* amplifier holds their drains at the same level near the tail drain, so the vdd
-* dependence of the OTA's own stacks is copied into vbp and cancelled.
+* Both PMOS branches are unit source and unit cascode stacks like the OTA tail, so the
+* vdd dependence of the OTA's own stacks is copied into vbp and cancelled. The copy
+* holds only while the branch cascodes stay saturated as long as the tail's do, so
+* the drains sit no more than 45 mV above the tail drain when hot, and below it when cold.
 XM1 inner_a vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=2          ; two units
 XM2 drain_a vbpc inner_a vdd sg13_lv_pmos w=4u l=0.5u ng=2   ; two unit cascodes
 XM3 inner_b vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=2
 XM4 drain_b vbpc inner_b vdd sg13_lv_pmos w=4u l=0.5u ng=2
-XR1 drain_a tap_a vss rppd w=0.5u l=98u b=0                   ; lifts drain_a to about 0.72 V
+XR1 drain_a tap_a vss rppd w=0.5u l=71u b=0                   ; drain_a near 0.65 V at tt, 0.73 V at ss and 85 C
 XR2 tap_a gate_n vss rppd w=0.5u l=71u b=0
 XM5 gate_n gate_n vss vss sg13_lv_nmos w=8u l=1u ng=8         ; 1u fingers, shared by every mirror
-XR3 drain_b tap_b vss rppd w=0.5u l=98u b=0
+XR3 drain_b tap_b vss rppd w=0.5u l=71u b=0
 XR4 tap_b bottom_b vss rppd w=0.5u l=71u b=0
 XM6 bottom_b gate_n degen vss sg13_lv_nmos w=32u l=1u ng=32   ; K = 4
 XR5 degen vss vss rppd w=0.5u l=19.3u b=0                     ; sets 5 uA per branch

@@ -124,10 +124,10 @@ foreach unit {1 2 3 4 5 6 7 8 9 10} {
 }
 
 # RESISTORS
-# Segment lengths add up to the schematic's l: 4 x 17.75, 5 x 19.6, 5 x 20, 1 x 19.3.
+# Segment lengths add up to the schematic's l: 4 x 17.75, 5 x 14.2, 5 x 20, 1 x 19.3.
 row R res 0.6 C6 C9
 res XR24 l 17.75 nx 8
-res XR13 l 19.6 nx 10
+res XR13 l 14.2 nx 10
 res XR6 l 20 nx 5
 res XR5 l 19.3 nx 1
 chain XR2 {0 1 2 3} bottom tap_a gate_n
