@@ -151,6 +151,28 @@ def flatten(text, cell):
     return devices, nodes
 
 
+# IDEAL ELEMENTS
+# element letters that stand for an ideal source, amplifier, switch or delay
+IDEAL = {
+    "v": "voltage source", "i": "current source",
+    "e": "controlled source", "f": "controlled source", "g": "controlled source",
+    "h": "controlled source", "b": "behavioural source",
+    "s": "switch", "w": "switch",
+    "t": "transmission line", "o": "transmission line", "u": "transmission line",
+    "a": "code model",
+}
+
+
+def ideal_elements(text):
+    """Names and kinds of the ideal elements of a netlist, in the order written."""
+    found = []
+    for line in logical_lines(text):
+        name = line.split()[0].lower()
+        if name[0] in IDEAL:
+            found.append((name, IDEAL[name[0]]))
+    return found
+
+
 def ports(text, cell):
     cells = subcircuits(text)
     if cell not in cells:

@@ -8,6 +8,8 @@ from enkolo.spice import BenchError
 CASES = Path(__file__).parent / "cases"
 HIERARCHY = CASES / "core_hierarchy.spice"
 FLAT = CASES / "core_flat.spice"
+IDEAL = CASES / "ideal_elements.spice"
+CELLS = Path(__file__).parent.parent / "cells"
 
 
 # NUMBERS
@@ -59,6 +61,24 @@ def test_garbled_netlists_fail():
         netlist.flatten(text.replace("Xota vdd vss inp inn", "Xota vdd vss inn"), "core")
     with pytest.raises(BenchError):
         netlist.inner_net(netlist.flatten(text, "core")[0], "xota_nokit")
+
+
+# IDEAL ELEMENTS
+
+def test_ideal_elements_are_found_in_and_out_of_subcircuits():
+    found = netlist.ideal_elements(IDEAL.read_text())
+    assert [name for name, _ in found] == ["vprobe", "egain", "sbreak", "iload", "tdelay", "adelay", "bsum"]
+    assert dict(found)["vprobe"] == "voltage source"
+    assert dict(found)["iload"] == "current source"
+    with pytest.raises(BenchError):
+        netlist.ideal_elements("+ Vprobe a b 0\n" + IDEAL.read_text())
+
+
+def test_product_cells_hold_no_ideal_element():
+    cells = sorted(CELLS.glob("*.spice"))
+    assert {"ota.spice", "column.spice", "bank.spice"} <= {path.name for path in cells}
+    found = {path.name: netlist.ideal_elements(path.read_text()) for path in cells}
+    assert {name: elements for name, elements in found.items() if elements} == {}
 
 
 # BENCH DECKS
