@@ -41,8 +41,7 @@ Xcore vdd vss vcm rst_in inp inn out rst rst_b core
 
 .subckt bank_column vdd vss pix vcm rst_in out vbp vbpc vbn vsn
 Xnetwork vdd vss pix vcm inp inn out rst rst_b network
-Vlocal vsn_column vsn 0 ; senses the column's share of the gate line's current
-Xlocal_bias vdd vss vbn vsn_column vcm rst_in rst rst_b vbp_out vtrack local_bias
+Xlocal_bias vdd vss vbn vsn vcm rst_in rst rst_b vbp_out vtrack local_bias
 Xota vdd vss inp inn out rst rst_b vbp vbpc vbp_out vtrack ota
 
 * SUPPLY DECOUPLING

@@ -1,7 +1,7 @@
 """Figures of the 64-column bank's benches that ngspice can't combine itself.
 
 Run from the project root after a deck, as signoff's post script:
-python3 -m enkolo.bank_figures kick|gradient. It reads the run folder given by
+python3 -m enkolo.bank_figures kick. It reads the run folder given by
 SIGNOFF_DIR (or the current folder) and prints 'name = value' lines.
 """
 
@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from .bank_netlist import COLUMNS, FINAL_AT, LINES, MIDDLE, READ_AT, RESET_FALLS, RETURN, STEP_AT, TAPS
-from .spice import BenchError, read_figures, read_table, run_post
+from .spice import BenchError, read_table, run_post
 
 FULL_SCALE = 0.6     # V at the output
 STEP_TOLERANCE = 0.1  # of full scale, for a step to count as stepping or dark
@@ -149,18 +149,7 @@ def kick(folder):
         print(f"{name}_step_kick_mv = {excursion * 1e3:.4f}")
 
 
-# THE GRADIENT
-
-def gradient(folder):
-    names = [f"{kind}_{k}_{unit}" for k in TAPS for kind, unit in (("local", "ua"), ("vtrack", "v"), ("dark", "mv"))]
-    figures = read_figures(folder / "run.log", names)
-    local = relative_spread_pct([figures[f"local_{k}_ua"] for k in TAPS])
-    print(f"local_current_spread_pct = {local:.4f}")
-    print(f"vtrack_spread_mv = {spread([figures[f'vtrack_{k}_v'] for k in TAPS]) * 1e3:.4f}")
-    print(f"dark_spread_mv = {spread([figures[f'dark_{k}_mv'] for k in TAPS]):.4f}")
-
-
-COMMANDS = {"kick": kick, "gradient": gradient}
+COMMANDS = {"kick": kick}
 
 
 def main(argv=None):

@@ -1,11 +1,14 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from enkolo import bank_figures, bank_netlist
+from enkolo import bank_figures, bank_gradient, bank_netlist, netlist
 from enkolo.bank_netlist import COLUMNS, FINAL_AT, READ_AT, RESET_FALLS, STEP_AT
 from enkolo.spice import BenchError
+
+CASES = Path(__file__).parent / "cases"
 
 
 # GENERATED FILES
@@ -171,24 +174,62 @@ def test_kick_fails_on_a_garbled_or_short_table(tmp_path):
         bank_figures.kick(tmp_path)
 
 
-# THE GRADIENT FROM A LOG
+# THE GRADIENT
 
-def test_gradient_spreads_and_missing_figures(tmp_path, capsys):
-    log = tmp_path / "run.log"
-    log.write_text("\n".join([
-        "local_0_ua = 1.25", "local_32_ua = 1.24", "local_63_ua = 1.26",
-        "vtrack_0_v = 0.84", "vtrack_32_v = 0.842", "vtrack_63_v = 0.835",
-        "dark_0_mv = 1.1", "dark_32_mv = 1.4", "dark_63_mv = 0.9",
-    ]) + "\n")
-    bank_figures.gradient(tmp_path)
-    figures = printed(capsys)
+def gradient_log(path, **changed):
+    values = {"local_0_ua": 1.25, "local_32_ua": 1.24, "local_63_ua": 1.26,
+              "vtrack_0_v": 0.84, "vtrack_32_v": 0.842, "vtrack_63_v": 0.835,
+              "dark_0_mv": 1.1, "dark_32_mv": 1.4, "dark_63_mv": 0.9}
+    values.update(changed)
+    path.write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+    return path
+
+
+def test_gradient_spreads_in_either_order(tmp_path):
+    figures = bank_gradient.figures(gradient_log(tmp_path / "bank_gradient.log"))
     assert figures["local_current_spread_pct"] == pytest.approx(0.02 / 1.25 * 100, rel=1e-3)
     assert figures["vtrack_spread_mv"] == pytest.approx(7.0, rel=1e-6)
     assert figures["dark_spread_mv"] == pytest.approx(0.5)
+    assert figures["local_32_ua"] == pytest.approx(1.24)
 
-    log.write_text(log.read_text().replace("vtrack_63_v = 0.835", "vtrack_63_v = garbled"))
+    swapped = gradient_log(tmp_path / "swapped.log", local_0_ua=1.26, local_63_ua=1.25, dark_0_mv=0.9, dark_63_mv=1.1)
+    assert bank_gradient.figures(swapped)["local_current_spread_pct"] == pytest.approx(0.02 / 1.25 * 100, rel=1e-3)
+    assert bank_gradient.figures(swapped)["dark_spread_mv"] == pytest.approx(0.5)
+
+
+def test_gradient_fails_on_missing_or_garbled_figures(tmp_path):
     with pytest.raises(BenchError):
-        bank_figures.gradient(tmp_path)
-    log.write_text("local_0_ua = 1.25\n")
+        bank_gradient.figures(gradient_log(tmp_path / "garbled.log", vtrack_63_v="garbled"))
     with pytest.raises(BenchError):
-        bank_figures.gradient(tmp_path)
+        bank_gradient.figures(gradient_log(tmp_path / "reversed.log", local_32_ua=-1.24))
+    (tmp_path / "short.log").write_text("local_0_ua = 1.25\n")
+    with pytest.raises(BenchError):
+        bank_gradient.figures(tmp_path / "short.log")
+    with pytest.raises(BenchError):
+        bank_gradient.figures(tmp_path / "missing.log")
+
+
+@pytest.mark.parametrize("case, probes", [
+    ("core_hierarchy.spice", ["@n.xbank.xcolumn32.xlocal_bias.xm35.nsg13_lv_nmos[ids]"]),
+    ("local_bias_flat.spice", ["@n.xbank.xcolumn32.xlocal_bias.x3.nsg13_lv_nmos[ids]",
+                               "@n.xbank.xcolumn32.xlocal_bias.x7.nsg13_lv_nmos[ids]"]),
+])
+def test_gradient_deck_probes_every_finger_of_xm35(case, probes):
+    deck = bank_gradient.deck(CASES / case, Path("header.spice"), Path("column.spice"))
+    assert f"let local_32 = {' + '.join(f'abs({probe})' for probe in probes)}" in deck
+    assert "xlocal_bias.x12." not in deck and "xlocal_bias.x9." not in deck
+    assert ".include column.spice" in deck
+    assert "@" not in deck.replace("@n.", "")
+
+
+def test_gradient_deck_fails_without_xm35():
+    text = (CASES / "local_bias_flat.spice").read_text()
+    with pytest.raises(BenchError, match="no NMOS on vbn"):
+        bank_gradient.feed_devices(netlist.flatten(text.replace("vbp_out vbn vsn", "vbp_out vbn vss")
+                                                   .replace("vsn vbn vbp_out", "vss vbn vbp_out"), "local_bias")[0])
+
+
+def test_gradient_network_leaves_the_leaves_to_the_netlist():
+    text = bank_gradient.column_without_includes()
+    assert ".include" not in text
+    assert ".subckt bank_column" in text and ".subckt network" in text
