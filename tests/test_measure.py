@@ -1,5 +1,6 @@
 import math
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -227,6 +228,28 @@ def test_frozen_part_comes_from_its_own_run_above_the_sample_rate():
     assert parts["frozen"] == pytest.approx(3e-5, rel=1e-6)
     assert parts["reference"] == 0
     assert parts["total"] == pytest.approx(3e-5, rel=1e-3)
+
+
+def known_noise(folder):
+    """The noise bench's runs and sum on an ideal column (tests/cases/noise_known.spice)."""
+    run = subprocess.run(["ngspice", "-b", str(CASES / "noise_known.spice")], cwd=folder,
+                         capture_output=True, text=True)
+    (folder / "run.log").write_text(run.stdout + run.stderr)
+    assert run.returncode == 0, run.stderr
+    return post.noise_parts(folder)
+
+
+def test_ideal_column_reads_the_kt_over_c_of_its_switches(tmp_path):
+    # inn follows inp in reset, so the output keeps v(out) when the switches open: kT/Cf
+    # from S_rst, and S_cm's noise on Cp through (1 + s R Ctot) / (1 + s R Cf)
+    kt = 1.380649e-23 * 300.15
+    resistance, cs, cf, cpar, cp = 1e3, 0.8e-12, 0.2e-12, 0.1e-12, 1e-12
+    tau_p, tau_f, tau_total = resistance * cp, resistance * cf, resistance * (cs + cf + cpar)
+    replica = kt * (tau_p * tau_f + tau_total**2) / (cp * tau_f * (tau_p + tau_f))
+    output = kt / cf + replica
+    adc = kt / 0.9e-12
+    parts = known_noise(tmp_path)
+    assert parts["total"] == pytest.approx(math.sqrt((output + adc) / 16), rel=0.02)
 
 
 def test_noise_rejects_bad_input():
