@@ -17,7 +17,9 @@ Rline line_source pix 5k noisy=0
 Cline pix 0 1.5p
 
 * COLUMN AS CORE AND NETWORK, ADC LOAD
-Xcore vdd 0 vcm rst_in inp inn out rst rst_b core
+* vinject, in series with the OTA's inp, measures the amplify noise gain
+Xcore vdd 0 vcm rst_in inp_ota inn out rst rst_b core
+Vinject inp inp_ota dc 0 ac 0
 Xnetwork vdd 0 pix vcm inp inn out rst rst_b network
 Xadc out 0 cap_cmim w=25.7u l=25.7u ; 1 pF ADC sampling capacitor
 

@@ -1,10 +1,15 @@
 * the noise bench's runs, shared with its known-answer test
 
 * FROZEN PART
-* (1 + 1/G) v(inp) - v(inn), what the opening switches leave on inp and inn referred to
-* the input, from one run so that the two keep their correlation
-Efrozen frozen inn_copy inp 0 {1 + 1/column_gain}
-Einn_copy inn_copy 0 0 inn 1
+* When the switches open, the charge left on inn puts Gn (v(inp) - v(inn)) + v(out)
+* on the output, Gn being the amplify noise gain. Referred to the input by G that is
+* held + a (v(inp) - v(inn)), with held = (v(inp) + v(out) - v(inn)) / G and
+* a = (Gn - 1) / G. One run of frozen keeps the parts' correlation, and Efrozen's
+* gain is set to a once Gn is measured.
+Eswitch switch_drop 0 out inn 1
+Eheld held_sum switch_drop inp 0 1
+Ereferred held 0 held_sum 0 {1 / column_gain}
+Efrozen frozen held inp inn 1
 
 * FIGURES THE SUM NEEDS
 * the read is 500 ns after rst falls; the ADC's 1 pF is taken 10% low, its cap corner
@@ -23,24 +28,46 @@ echo read_delay_s = $&read_delay_s
 echo adc_cap_f = $&adc_cap_f
 echo column_gain = $&column_gain
 
-* RESET: SWITCH ON
-* each noise run leaves its spectrum in a plot of its own, noise1, noise3, noise5, noise7
+* AMPLIFY: NOISE GAIN
+* vinject sits in series with the OTA's inp. Its gain to the output over the column
+* line's is Gn / G, in which the loop's own gain error cancels.
+alter vrst dc = 0
 op
 let noise_temp_c = v(temperature)
 echo noise_temp_c = $&noise_temp_c
-noise v(inn,inp) vline dec 20 1 10g
-setplot noise1
-wrdata noise_reset.txt onoise_spectrum
-noise v(inp) vline dec 20 1 10g
-setplot noise3
-wrdata noise_reference.txt onoise_spectrum
-noise v(frozen) vline dec 20 1 10g
-setplot noise5
-wrdata noise_frozen.txt onoise_spectrum
+alter vline acmag = 1
+alter vinject acmag = 0
+ac lin 1 100k 100k
+let signal_gain = mag(v(out) / v(pix))
+set signal_gain = "$&signal_gain"
+alter vline acmag = 0
+alter vinject acmag = 1
+ac lin 1 100k 100k
+let noise_gain_ratio = mag(v(out)) / $signal_gain
+let frozen_gain = noise_gain_ratio - 1 / column_gain
+echo noise_gain_ratio = $&noise_gain_ratio
+alter efrozen gain = $&frozen_gain
+alter vline acmag = 1
+alter vinject acmag = 0
 
-* AMPLIFY
-alter vrst dc = 0
-noise v(out) vline dec 20 1 10g
-setplot noise7
+* AMPLIFY: NOISE
+* The sweeps end at 100 GHz, where the switches' kT/C has converged. Above it the
+* MIM model's 55 mOhm series resistor makes every node's noise white, so the sum
+* adds each spectrum's 1/f^2 tail from its last point instead.
+* Each noise run ends in its integrated plot, just after its spectrum's.
+noise v(out) vline dec 20 1 100g
+setplot previous
 wrdata noise_amplify.txt onoise_spectrum
+
+* RESET: SWITCHES ON
+alter vrst dc = $&supply
+noise v(inn,inp) vline dec 20 1 100g
+setplot previous
+wrdata noise_reset.txt onoise_spectrum
+noise v(held) vline dec 20 1 100g
+setplot previous
+wrdata noise_held.txt onoise_spectrum
+noise v(frozen) vline dec 20 1 100g
+setplot previous
+wrdata noise_frozen.txt onoise_spectrum
 .endc

@@ -29,13 +29,12 @@ DPI = 100
 
 LOOP_STATES = {"amplify_090": "amplify, 0.9 V out", "reset": "reset"}
 NOISE_PARTS = {
-    "reset": "reset\nsample",
+    "frozen": "frozen at\nreset's end",
     "amplify": "amplify",
-    "cds": "correlated\n(subtracted)",
     "slow": "below f_dt",
-    "reference": "reference",
     "adc": "ADC kT/C",
     "total": "total",
+    "upper": "upper end\n(bound)",
 }
 READING_DELAY = 5e-6  # after the supply crosses 1.08 V
 AMPLIFY = 1e-6  # start of amplify in the model bench

@@ -65,9 +65,10 @@ def loop_margins(folder):
 
 def noise_parts(folder):
     """The parts of the read noise from a noise run's spectra, with its temperature."""
-    values = read_figures(folder / "run.log", ["read_delay_s", "noise_temp_c", "adc_cap_f", "column_gain"])
+    values = read_figures(folder / "run.log", ["read_delay_s", "noise_temp_c", "adc_cap_f", "column_gain",
+                                               "noise_gain_ratio"])
     spectra = {}
-    for name in ("reset", "reference", "frozen", "amplify"):
+    for name in ("reset", "held", "frozen", "amplify"):
         frequency, vectors = read_table(folder / f"noise_{name}.txt")
         if "onoise_spectrum" not in vectors:
             raise BenchError(f"noise_{name}.txt: onoise_spectrum missing")
@@ -77,18 +78,19 @@ def noise_parts(folder):
         if other.shape != frequency.shape or np.any(other != frequency):
             raise BenchError(f"noise_{name}.txt is on another frequency grid")
     parts = noise.readout_noise(
-        frequency, spectra["reset"][1], spectra["amplify"][1],
-        gain=values["column_gain"], delay=values["read_delay_s"],
+        frequency, spectra["reset"][1], spectra["held"][1], spectra["frozen"][1], spectra["amplify"][1],
+        ratio=values["noise_gain_ratio"], gain=values["column_gain"], delay=values["read_delay_s"],
         temp_c=values["noise_temp_c"], adc_cap=values["adc_cap_f"],
-        reference_density=spectra["reference"][1], frozen_density=spectra["frozen"][1],
     )
-    return dict(parts, temp_c=values["noise_temp_c"])
+    return dict(parts, temp_c=values["noise_temp_c"], ratio=values["noise_gain_ratio"])
 
 
 def noise_sum(folder):
     parts = noise_parts(folder)
-    for name in ("slow", "reference", "frozen", "amplify", "adc", "bound", "independent", "low"):
+    print(f"noise_gain = {parts['ratio'] * read_figures(folder / 'run.log', ['column_gain'])['column_gain']:.4f}")
+    for name in ("slow", "held", "frozen", "amplify", "adc", "cross", "upper"):
         print(f"noise_{name}_uv = {parts[name] * 1e6:.2f}")
+    print(f"noise_tail_pct = {parts['tail'] * 100:.2f}")
     print(f"noise_uv = {parts['total'] * 1e6:.2f}")
 
 

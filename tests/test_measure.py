@@ -185,49 +185,104 @@ def test_column_post_fails_on_a_garbled_log(tmp_path, monkeypatch):
 
 # NOISE
 
-def test_white_reset_noise_and_adc_known_answer():
-    frequency = np.linspace(1e6, 2e6, 1001)
-    density = 1e-7 * np.ones_like(frequency)
-    parts = noise.readout_noise(frequency, density, 0 * density, gain=4, delay=1e-3, temp_c=85, adc_cap=1e-12)
-    assert parts["frozen"] == pytest.approx(1e-7 * math.sqrt(1e6), rel=1e-6)
-    assert parts["slow"] == 0
+KT_300 = 1.380649e-23 * 300.15
+BENCH_SWEEP = np.logspace(0, 11, 221)  # dec 20 from 1 Hz to 100 GHz, as the bench
+
+
+def switch_on_capacitor(frequency, resistance=1e3, capacitance=1e-12):
+    """Density of a resistor's noise on a capacitor, whose whole integral is kT/C."""
+    return np.sqrt(4 * KT_300 * resistance / (1 + (2 * np.pi * frequency * resistance * capacitance) ** 2))
+
+
+def parts_of(frozen=None, amplify=None, reset=None, held=None, ratio=1.25, delay=500e-9, frequency=BENCH_SWEEP):
+    zero = np.zeros_like(frequency)
+    return noise.readout_noise(frequency, zero if reset is None else reset, zero if held is None else held,
+                               zero if frozen is None else frozen, zero if amplify is None else amplify,
+                               ratio=ratio, gain=4, delay=delay, temp_c=27, adc_cap=1e3)
+
+
+def test_frozen_switch_noise_integrates_to_kt_over_c():
+    parts = parts_of(frozen=switch_on_capacitor(BENCH_SWEEP))
+    assert parts["frozen"] == pytest.approx(math.sqrt(KT_300 / 1e-12), rel=0.005)
+    assert parts["total"] == pytest.approx(parts["frozen"], rel=1e-6)
+    assert parts["slow"] == 0 and parts["amplify"] == 0
+
+
+def test_adc_kt_over_c_is_referred_by_the_gain():
+    frequency = BENCH_SWEEP
+    zero = np.zeros_like(frequency)
+    parts = noise.readout_noise(frequency, zero, zero, zero, zero, ratio=1.25, gain=4, delay=500e-9,
+                                temp_c=85, adc_cap=1e-12)
     assert parts["adc"] == pytest.approx(math.sqrt(1.380649e-23 * 358.15 / 1e-12) / 4, rel=1e-6)
     assert parts["adc"] == pytest.approx(17.58e-6, rel=1e-3)
 
 
+def test_tail_above_the_sweep_stands_in_for_a_longer_sweep():
+    # 25 fF on 1 kOhm has its corner at 6.4 GHz, so about 4% of its kT/C lies above 100 GHz
+    longer = np.logspace(0, 13, 261)
+    short = parts_of(frozen=switch_on_capacitor(BENCH_SWEEP, capacitance=25e-15))
+    long = parts_of(frozen=switch_on_capacitor(longer, capacitance=25e-15), frequency=longer)
+    assert short["tail"] == pytest.approx(0.04, abs=0.005)
+    assert short["frozen"] == pytest.approx(long["frozen"], rel=0.005)
+    assert short["frozen"] == pytest.approx(math.sqrt(KT_300 / 25e-15), rel=0.005)
+
+
+def test_sweep_that_stops_before_the_noise_falls_fails():
+    with pytest.raises(BenchError, match="above the sweep's end"):
+        parts_of(amplify=switch_on_capacitor(BENCH_SWEEP, capacitance=0.5e-15))
+    with pytest.raises(BenchError, match="1 / \\(2 pi dt\\)"):
+        parts_of(frozen=switch_on_capacitor(BENCH_SWEEP), delay=1e-13)
+
+
 def test_slow_noise_is_left_at_a_quarter_by_the_double_sample():
-    # far below 1 / (2 pi dt) the sample is (1 + 1/4) vn - vn = vn / 4
-    frequency = np.linspace(1, 1e3, 2001)
+    # far below 1 / (2 pi dt) r d(t2) - (r - 1/4) d(t1) is d / 4, whatever the noise gain
+    frequency = np.append(np.linspace(1, 1e3, 2001), [1e9, 1e12])
     density = 1e-6 * np.ones_like(frequency)
-    parts = noise.readout_noise(frequency, density, 1e3 * density, gain=4, delay=1e-7, temp_c=27, adc_cap=1e-3)
-    assert parts["slow"] == pytest.approx(1e-6 * math.sqrt(1e3 - 1) / 4, rel=1e-3)
-    assert parts["amplify"] == 0
-    assert parts["total"] == pytest.approx(parts["slow"], rel=1e-3)
+    amplify = np.where(frequency < 1e6, 1e-3, 0.0)
+    for ratio in (1.25, 1.5):
+        parts = parts_of(reset=density, amplify=amplify, ratio=ratio, delay=1e-7, frequency=frequency)
+        assert parts["slow"] == pytest.approx(1e-6 * math.sqrt(1e3 - 1) / 4, rel=1e-3)
+        assert parts["amplify"] == 0
 
 
-def test_fast_noise_is_bounded_on_both_sides_of_its_cross_term():
-    # white frozen 1e-8 and amplify 2e-8 (8e-8 on out over G = 4) over 1 MHz: the sum
-    # with the bound is (1 + 2) x 1e-8 x 1e3, the low end (2 - 1) x 1e-8 x 1e3
-    frequency = np.linspace(1e7, 1.1e7, 1001)
-    density = 1e-8 * np.ones_like(frequency)
-    parts = noise.readout_noise(frequency, density, 8 * density, gain=4, delay=1e-7, temp_c=27, adc_cap=1e3)
-    assert parts["independent"] == pytest.approx(math.sqrt(5) * 1e-5, rel=1e-6)
-    assert parts["total"] == pytest.approx(3e-5, rel=1e-6)
-    assert parts["low"] == pytest.approx(1e-5, rel=1e-6)
-    swapped = noise.readout_noise(frequency, 2 * density, 4 * density, gain=4, delay=1e-7, temp_c=27, adc_cap=1e3)
-    assert swapped["total"] == pytest.approx(3e-5, rel=1e-6)
+def test_slow_noise_near_the_sample_rate_rises_with_the_noise_gain():
+    # at 2 pi f dt = 1 the weight is |r - (r - 1/4) exp(-j)|^2
+    delay = 1e-7
+    frequency = np.append(np.linspace(0.98, 0.99, 3) / (2 * np.pi * delay), [1e9, 1e12])
+    density = np.ones_like(frequency)
+    width = frequency[2] - frequency[0]
+    for ratio in (1.25, 1.5):
+        weight = abs(ratio - (ratio - 0.25) * np.exp(-1j)) ** 2
+        parts = parts_of(reset=density, ratio=ratio, delay=delay, frequency=frequency)
+        assert parts["slow"] ** 2 == pytest.approx(weight * width, rel=0.03)
 
 
-def test_frozen_part_comes_from_its_own_run_above_the_sample_rate():
-    # inp's noise reaches the fast band only through the frozen run, never summed beside it
-    frequency = np.linspace(1e7, 1.1e7, 1001)
-    density = 1e-8 * np.ones_like(frequency)
-    zero = 0 * density
-    parts = noise.readout_noise(frequency, density, zero, gain=4, delay=1e-7, temp_c=27, adc_cap=1e3,
-                                reference_density=40 * density, frozen_density=3 * density)
-    assert parts["frozen"] == pytest.approx(3e-5, rel=1e-6)
-    assert parts["reference"] == 0
-    assert parts["total"] == pytest.approx(3e-5, rel=1e-3)
+def test_held_noise_counts_below_the_sample_rate_only():
+    # above 1 / (2 pi dt) held is inside the frozen run, so it is not summed again
+    density = switch_on_capacitor(BENCH_SWEEP)
+    parts = parts_of(held=density)
+    below = noise.integrate(BENCH_SWEEP[BENCH_SWEEP < 1 / (2 * np.pi * 500e-9)],
+                            density[BENCH_SWEEP < 1 / (2 * np.pi * 500e-9)] ** 2)
+    assert parts["held"] == pytest.approx(math.sqrt(below), rel=1e-6)
+    assert parts["frozen"] == 0
+
+
+def test_cross_term_bound_in_both_orders():
+    # frozen a L(f) and amplify b L(f) on out: the bound's upper end is (a + b/4) |L|,
+    # the sum as independent sqrt(a^2 + (b/4)^2) |L|
+    shape = switch_on_capacitor(BENCH_SWEEP)
+    size = math.sqrt(KT_300 / 1e-12)
+    for frozen_scale, amplify_scale in ((1, 8), (2, 4)):
+        parts = parts_of(frozen=frozen_scale * shape, amplify=amplify_scale * shape)
+        assert parts["total"] == pytest.approx(math.hypot(frozen_scale, amplify_scale / 4) * size, rel=0.005)
+        assert parts["upper"] == pytest.approx(3 * size, rel=0.005)
+
+
+def test_noise_gain_below_one_plus_g_fails():
+    with pytest.raises(BenchError, match="below 1 \\+ G"):
+        parts_of(frozen=switch_on_capacitor(BENCH_SWEEP), ratio=1.0)
+    with pytest.raises(BenchError):
+        parts_of(frozen=switch_on_capacitor(BENCH_SWEEP), ratio=float("nan"))
 
 
 def known_noise(folder):
@@ -249,33 +304,30 @@ def test_ideal_column_reads_the_kt_over_c_of_its_switches(tmp_path):
     output = kt / cf + replica
     adc = kt / 0.9e-12
     parts = known_noise(tmp_path)
-    assert parts["total"] == pytest.approx(math.sqrt((output + adc) / 16), rel=0.02)
+    assert parts["ratio"] == pytest.approx((cs + cf + cpar) / cf / 4, rel=1e-3)
+    assert parts["total"] == pytest.approx(math.sqrt((output + adc) / 16), rel=0.01)
 
 
 def test_noise_rejects_bad_input():
     frequency = np.linspace(1, 10, 5)
     with pytest.raises(BenchError):
-        noise.readout_noise(frequency, np.ones(4), np.ones(5), 4, 1e-7, 27, 1e-12)
+        noise.readout_noise(frequency, np.ones(4), np.ones(5), np.ones(5), np.ones(5), 1.25, 4, 1e-7, 27, 1e-12)
     with pytest.raises(BenchError):
-        noise.readout_noise(frequency, np.ones(5), np.ones(5), 4, -1e-7, 27, 1e-12)
+        noise.readout_noise(frequency, np.ones(5), np.ones(5), np.ones(5), np.ones(5), 1.25, 4, -1e-7, 27, 1e-12)
     with pytest.raises(BenchError):
-        noise.readout_noise(frequency, np.ones(5), np.ones(5), 4, 1e-7, 27, 1e-12, frozen_density=np.ones(4))
+        noise.readout_noise(frequency[::-1], *[np.ones(5)] * 4, 1.25, 4, 1e-7, 27, 1e-12)
 
 
-def test_noise_post_fails_without_spectra(tmp_path, monkeypatch):
-    (tmp_path / "run.log").write_text("read_delay_s = 5e-7\nnoise_temp_c = 85\nadc_cap_f = 1e-12\ncolumn_gain = 4\n")
+def test_noise_post_fails_without_spectra_or_noise_gain(tmp_path, monkeypatch):
+    log = tmp_path / "run.log"
+    log.write_text("read_delay_s = 5e-7\nnoise_temp_c = 85\nadc_cap_f = 1e-12\ncolumn_gain = 4\n"
+                   "noise_gain_ratio = 1.38\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["noise"]) == 1
+    known_noise(tmp_path)
+    log.write_text(log.read_text().replace("noise_gain_ratio", "noise_gain_rate"))
     assert post.main(["noise"]) == 1
 
 
 def test_post_refuses_an_unknown_bench():
     assert post.main(["nokit"]) == 2
-
-
-def test_noise_sampled_on_inp_is_divided_by_the_gain():
-    frequency = np.linspace(1, 1e6, 1001)
-    density = 4e-7 * np.ones_like(frequency)
-    zero = 0 * density
-    parts = noise.readout_noise(frequency, zero, zero, gain=4, delay=1e-7, temp_c=27, adc_cap=1e-3,
-                                reference_density=density)
-    assert parts["reference"] == pytest.approx(1e-7 * math.sqrt(1e6 - 1), rel=1e-6)

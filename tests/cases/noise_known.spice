@@ -30,7 +30,8 @@ Vcm_noise cm_noise 0 0
 Bcm vcm inp I = v(rst) / {vdd} * (v(vcm, inp) / 1k + i(vcm_noise))
 
 * OTA
-Eota out 0 inp inn 1e5
+Vinject inp inp_ota dc 0 ac 0
+Eota out 0 inp_ota inn 1e5
 
 * DC POINT IN AMPLIFY
 Lhold out inn 1T
