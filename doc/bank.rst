@@ -48,9 +48,9 @@ own vsn tap into M7's gate diode XM36 (vbp_out), and XM37, one unit of M7,
 feeds the tracking chain and stack whose top is vtrack. The replica MT2
 stands beside its own M6, so a column's kick stays in its own references.
 MT3 is 5.2 um wide at the same 2 um length as Rz1 and Rz2, which gives the
-stack 23.8 mV of margin at slow_hot on the extracted core (``signoff sim
-crossings/enkolo.toml startup --corner slow_hot --at tramp=1u``), against
-7 mV before, because the bank's rails and bond wires take about 4.5 mV of it.
+stack 32.5 mV of margin at slow_hot on the extracted core (``make
+crossings``), against 7 mV before, because the bank's rails and bond wires
+take about 4.5 mV of it.
 
 rst and rst_b are made in each column from rst_in. Two inverters square
 rst_in up first, then rst goes through two inverters and rst_b through an
@@ -77,7 +77,8 @@ Netlist
 cells/bank.spice is typed out by ``python3 -m enkolo.bank_netlist``, which
 also writes benches/bank_kick.spice and benches/bank_gradient.spice, and
 tests/test_bank_netlist.py fails when a committed file differs from the
-script's output. The decks include cells/column.spice and cells/bank.spice,
+script's output. The bank_gradient deck has fields for the leaves and for
+XM35's fingers, which enkolo/bank_gradient.py fills in before it runs. The decks include cells/column.spice and cells/bank.spice,
 and signoff/bank.toml supplies the leaves ota, local_bias, bank_bias and
 tgate, each extracted where it is drawn.
 
@@ -138,10 +139,11 @@ three corners. The specification's rows stay on the single column.
   line from just before rst falls and from the pixel step on, the figures of
   columns 0, 32 and 63, and the supply power over 64 columns.
 - bank_gradient keeps all 64 columns dark and prints, for columns 0, 32 and
-  63, the current each takes from the gate line (a sense source in the strip's
-  vsn tap, the same current as its M7 gate diode's), vtrack and the dark output
-  500 ns after rst falls, with their spreads. Its row holds the current's
-  spread to 1%, half of the tails' own share of the rails' drop.
+  63, the current each takes from the gate line (the drain current of XM35
+  in its local_bias, found by its nets in the netlist by
+  enkolo/bank_gradient.py), vtrack and the dark output 500 ns after rst
+  falls, with their spreads. Its row holds the current's spread to 1%, half
+  of the tails' own share of the rails' drop.
 - bank_startup ramps the supply of 64 OTAs, each with its local_bias, on one
   bank_bias from 0 V in 1 us, and compares the first and last column's tail
   current and vtrack 5 us after the supply crosses 1.08 V with their settled
@@ -170,22 +172,22 @@ extracted from its layout.
      - fast
    * - bank_kick_stepping: worst stepping column at 500 ns (mV)
      - 0.6
-     - 0.086 (30)
-     - 0.044 (31)
-     - 0.228 (1)
+     - 0.086 (31)
+     - 0.045 (31)
+     - 0.223 (1)
    * - bank_kick_dark: dark column 0 at 500 ns (mV)
      - 0.3
-     - 0.084
+     - 0.085
      - 0.048
-     - 0.254
+     - 0.250
    * - error of columns 0, 32 and 63 at 500 ns (mV)
      -
-     - 0.084, 0.086, 0.076
-     - 0.048, 0.044, 0.036
-     - -0.254, -0.205, -0.224
+     - 0.085, 0.086, 0.076
+     - 0.048, 0.045, 0.037
+     - -0.250, -0.200, -0.219
    * - bank_power: analog power per column (mW)
      - 0.15 at tt
-     - 0.094
+     - 0.093
      -
      -
    * - bank_gradient: spread of the gate-line current (%)
@@ -197,7 +199,7 @@ extracted from its layout.
      -
      - 2.1
      - 1.4
-     - 3.0
+     - 2.9
    * - spread of the dark output over columns 0, 32 and 63 (mV)
      -
      - 1.3
@@ -205,22 +207,22 @@ extracted from its layout.
      - 2.6
    * - bank_startup: bias error 5 us after the crossing (%)
      - 2
-     - 0.11
-     - 0.06
-     - 0.33
+     - 0.13
+     - 0.05
+     - 0.38
    * - bank_bias_loop: phase margin (deg)
      - 60
-     - 79.1
-     - 81.7
-     - 78.3
+     - 81.2
+     - 83.4
+     - 80.6
    * - bank_bias_loop: crossover (MHz)
      -
-     - 0.21
-     - 0.22
-     - 0.20
+     - 0.18
+     - 0.19
+     - 0.18
 
-The analog bank draws 0.094 mW a column at tt, against 0.115 mW for the
-single column with a bias of its own and 0.125 mW for today's core, whose
+The analog bank draws 0.093 mW a column at tt, against 0.115 mW for the
+single column with a bias of its own and 0.124 mW for today's core, whose
 bank_bias serves one column. Most of the 0.25 mV dark error at fast is the
 output's leakage drift between the read and the final value, not the kick.
 bank_startup's first and last columns read alike, because its bench has no
@@ -242,27 +244,27 @@ falls and from the pixel step on:
      - -17.9 / 0.37
      - -17.6 / 0.15
    * - vss at column 32
-     - 17.9 / -0.78
+     - 17.8 / -0.78
      - 18.9 / -0.70
      - 17.6 / -0.52
    * - vbp
-     - -17.0 / -1.03
+     - -17.0 / -1.04
      - -17.2 / -1.39
      - -17.1 / -0.48
    * - vbpc
-     - -13.2 / -7.70
+     - -13.2 / -7.72
      - -14.3 / -14.4
-     - -13.1 / -3.33
+     - -13.1 / -3.34
    * - vbn
-     - 18.0 / -2.70
+     - 17.9 / -2.70
      - 18.9 / -2.50
-     - 17.0 / -2.86
+     - 17.0 / -2.87
    * - vsn
-     - 15.8 / -0.43
+     - 15.7 / -0.43
      - 16.8 / -0.37
      - 14.7 / -0.34
    * - vcm
-     - 17.6 / 0.56
+     - 17.5 / 0.56
      - 18.6 / 0.58
      - 17.0 / 0.32
    * - rst_in, after its own edge
@@ -271,7 +273,7 @@ falls and from the pixel step on:
      - 0.03
 
 The lines follow the rails at the rst edge and return before the read. The
-pixel step itself moves vbpc by up to 14.5 mV at slow, through the tails'
+pixel step itself moves vbpc by up to 14.4 mV at slow, through the tails'
 gate-drain capacitance, and the rows hold with it.
 
 CPU time
@@ -289,27 +291,31 @@ they are upper bounds on the CPU time.
      - slow (s)
      - fast (s)
    * - bank_kick, 64 columns, 3.3 us
-     - 442
-     - 594
-     - 321
+     - 676
+     - 1030
+     - 1163
    * - bank_gradient, 64 dark columns, 0.8 us
-     - 255
-     - 369
-     - 193
+     - 399
+     - 606
+     - 697
    * - bank_startup, 64 OTAs and a forced bank of one, 13 us
-     - 575
-     - 742
-     - 427
+     - 1338
+     - 1513
+     - 983
    * - bank_bias_loop
-     - 207
-     - 170
-     - 187
+     - 465
+     - 395
+     - 435
 
-That is at most 75 CPU minutes for the bank's configuration, about 14 minutes
-on 8 cores with the longest run at 12.4 minutes. Run alone on one thread,
-bank_bias_loop took 29 to 46 s and bank_kick 97 to 154 s in earlier runs
-with the schematic leaves, so the sharing inflates these figures. The whole of ``.ci/run`` took
-20 minutes 6 seconds on this machine's 8 cores (111 minutes of user time).
+That is at most 162 CPU minutes for the bank's configuration, about 29
+minutes on 8 cores with the longest run at 25.2 minutes. The whole of
+``.ci/run`` took 39 minutes on 8 cores (220 minutes of user time), against
+20 minutes for the previous version on the machine of its own CI run. The
+machine accounts for that: bank_bias_loop at tt, run alone with ``signoff
+sim``, took 8.5 CPU minutes here for the previous version and for this one
+alike. Run alone on one thread, bank_bias_loop took 29 to 46 s and bank_kick
+97 to 154 s in earlier runs on another machine with the schematic leaves,
+so the sharing inflates these figures.
 
 Open items
 ----------

@@ -77,15 +77,25 @@ Operating conditions
      - 1 pF (ADC sampling capacitor)
    * - Gain
      - Cs / Cf = 4
+   * - Reset
+     - rst_in high for 1 us, as in every figure. A 100 ns reset after a
+       full-scale read fails.
+   * - Pixel step
+     - begins 10 ns after rst_in falls, with a 20 ns edge
    * - Read time
-     - 500 ns after amplify begins
+     - 500 ns after amplify begins, counted from rst_in's fall
 
 The dark level is not exactly vcm. In reset the OTA holds out at vcm less its
 reset-state error, and the output range starts there. 500 ns after rst falls
-with a dark pixel the output is 1.25 mV below vcm at tt, 0.46 mV at slow and
-6.03 mV at fast (skew bench), and 6.16 mV below at the fast_hot_low crossing
+with a dark pixel the output is 1.25 mV below vcm at tt, 0.45 mV at slow and
+6.01 mV at fast (skew bench), and 5.85 mV below at the fast_hot_low crossing
 (offset bench, ``make crossings``), all on the extracted core and switch. A
 0.6 V step therefore ends at about 0.894 V there, not 0.9 V.
+
+Every figure resets the column with rst_in high for 1 us. After a 0.6 V
+read, a 100 ns reset left the next dark read 13.1 mV above its level after
+a 1 us reset (tt, extracted core, a scratch copy of the column bench), far
+beyond the settling row's 0.6 mV.
 
 We judge the column at three corners. Mismatch is off except in the offset
 rows.
@@ -118,10 +128,11 @@ Runs
 ----
 
 Every figure below is marked with its source. The extracted, schematic,
-model and core sources are runs of this version. The 1024-column
-estimate and the curves are runs of the previous version, the
-single column with a bias of its own and a schematic switch, and have not
-been rerun since the bias was split into bank_bias and local_bias:
+model and core sources are runs of this version, and so are the curves of
+the noise parts and the start-up. The 1024-column estimate and the other
+curves are runs of the previous version, the single column with a bias of
+its own and a schematic switch, and have not been rerun since the bias was
+split into bank_bias and local_bias:
 
 .. list-table::
    :header-rows: 1
@@ -146,8 +157,9 @@ been rerun since the bias was split into bank_bias and local_bias:
      - ``signoff run signoff/core.toml``
      - DRC, LVS, extraction and our own rule script on the drawn core
    * - crossings
-     - ``make crossings``
-     - the extracted core and switch at five further crossings of the ranges
+     - ``make crossings``, ``make startup``
+     - the extracted core and switch at five further crossings of the
+       ranges, and the start-up bench at the corners that end at 1.32 V
    * - bank
      - ``make estimate``
      - the extracted core at tt, drawn into a bank of 1024 columns
@@ -175,7 +187,7 @@ run". Offset is held at tt and slow and power at tt alone.
      - schematic
      - 3.989
      - 3.990
-     - 3.977
+     - 3.978
    * -
      -
      - extracted
@@ -193,19 +205,19 @@ run". Offset is held at tt and slow and power at tt alone.
      - schematic
      - 0.016
      - 0.004
-     - 0.209
+     - 0.206
    * -
      -
      - extracted
      - 0.007
      - 0.009
-     - 0.348
+     - 0.344
    * -
      -
      - model
      - 0.015
      - 0.001
-     - 0.346
+     - 0.342
    * - Model settling error against the transistors', 500 ns (mV)
      - at most 0.2
      - model
@@ -217,19 +229,19 @@ run". Offset is held at tt and slow and power at tt alone.
      - model
      - -5.2
      - -7.8
-     - -6.7
+     - -6.5
    * - Loop phase margin, worst state (deg)
      - at least 60
      - schematic
      - 75.4
      - 72.6
-     - 74.5
+     - 74.4
    * -
      -
      - extracted
      - 72.5
      - 69.2
-     - 73.6
+     - 73.5
    * - Offset sigma, 40 samples (mV)
      - at most 2.5
      - schematic
@@ -245,27 +257,27 @@ run". Offset is held at tt and slow and power at tt alone.
    * - Bias error 5 us after vdd crosses 1.08 V, 1 us and 1 ms ramps (%)
      - at most 2
      - schematic
-     - 0.01, 0.36
+     - 0.01, 0.40
      - 0.01, 0.00
-     - 0.00, 0.69
+     - 0.00, 0.42
    * -
      -
      - extracted
-     - 0.01, 0.36
+     - 0.02, 0.40
      - 0.02, 0.00
-     - 0.00, 0.86
+     - 0.00, 0.41
    * - Input-referred noise at 85 C, estimate (uV rms)
      - at most 300
      - schematic
-     - 243
-     - 236
-     - 255
+     - 224
+     - 211
+     - 251
    * -
      -
      - extracted
-     - 240
-     - 233
-     - 253
+     - 226
+     - 212
+     - 258
    * - Power (mW)
      - at most 0.15
      - schematic
@@ -275,48 +287,49 @@ run". Offset is held at tt and slow and power at tt alone.
    * -
      -
      - extracted
-     - 0.125
+     - 0.124
      - not run
      - not run
    * - Transfer error over a readout sequence (mV)
      - at most 9
      - schematic
      - 1.71
-     - 1.45
-     - 3.32
+     - 1.44
+     - 3.31
    * -
      -
      - extracted
      - 4.02
      - 3.56
-     - 5.98
+     - 5.97
    * - Bias regulation loop phase margin (deg)
      - at least 60
      - schematic
-     - 80.4
-     - 76.7
-     - 80.1
+     - 82.0
+     - 80.2
+     - 79.9
    * -
      -
      - extracted
-     - 74.8
-     - 69.3
-     - 76.5
+     - 77.7
+     - 74.2
+     - 77.1
    * - Replica density error, 0.3 V out (%)
      - -3 to 3
      - schematic
-     - -0.65
-     - +1.76
+     - -0.66
+     - +1.75
      - -1.59
    * -
      -
      - extracted
-     - -0.65
-     - +1.76
-     - -1.58
+     - -0.66
+     - +1.75
+     - -1.59
 
 The transfer error is the worst output error over a pixel sequence through
-reset, sample and amplify, against four times the pixel step. The last two
+reset, sample and amplify, against four times the pixel step, both referred
+to the dark cycle's output, so the dark level is not included. The last two
 rows are our own. The first holds bank_bias's regulation loop, loaded by
 the OTA, and the second holds the current density of the tracking replica
 MT2 against M6. Every measured row is met on both the schematic and the
@@ -324,11 +337,13 @@ extracted core, and the model's agreement row is met at every corner.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
 the figure is summed from .noise in the reset and amplify states, with the
-weighting of the double sample and the ADC's kT/C. The noise frozen on both
-inputs when the switches open comes from one run, and the figure adds the
-Cauchy-Schwarz bound of the cross terms that magnitudes alone cannot give,
-so it leans high: without the bound it would be 186, 180 and 196 uV rms at
-tt, slow and fast.
+weighting of the double sample and the ADC's kT/C. The part frozen when the
+switches open is Gn (v(inp) - v(inn)) + v(out) at the output, with the
+amplify noise gain Gn measured by the bench (5.53, 5.35 and 6.04 at tt,
+slow and fast), and it comes from one .noise run swept to 100 GHz. The
+parts are summed as independent. Their Cauchy-Schwarz bound, which would
+need the frozen part and the amplify sample fully correlated at every
+frequency, gives 279, 263 and 316 uV rms.
 
 Stretch goals
 ~~~~~~~~~~~~~
@@ -359,13 +374,13 @@ Stretch goals
      - schematic
      - 0.007
      - 0.018
-     - 0.229
+     - 0.226
    * -
      -
      - extracted
      - 0.006
      - 0.030
-     - 0.380
+     - 0.377
 
 Both stretch goals are met.
 
@@ -391,10 +406,10 @@ These come from the extracted run.
      - 89.7
    * - Reset crossover (MHz)
      - 23.7
-     - 28.0
+     - 27.9
      - 18.1
    * - Tail current (uA)
-     - 45.1
+     - 45.0
      - 31.2
      - 62.0
    * - Large-signal overshoot of the 0.6 V step (mV)
@@ -402,20 +417,24 @@ These come from the extracted run.
      - 142
      - 0
    * - Dark cycle after a 0.5 V over-range cycle (mV)
-     - 0.004
+     - 0.003
      - 0.002
-     - 0.001
+     - 0.002
    * - Noise parts: frozen part / amplify / ADC kT/C (uV rms)
-     - 161 / 91 / 19
-     - 156 / 88 / 19
-     - 168 / 99 / 19
+     - 206 / 90 / 19
+     - 192 / 87 / 19
+     - 237 / 98 / 19
 
 At the five crossings of ``make crossings`` (slow MOS with hot or fast
 passives, fast MOS with cold, low supply or slow passives) every row holds
 on the extracted core and switch (doc/crossings.rst). The smallest margins
-there are a gain of 3.9402 and a transfer error of 8.57 mV at fast_hot_low,
+there are a gain of 3.942 and a transfer error of 8.36 mV at fast_hot_low,
 against 3.94 and 9, and a phase margin of 62.8 degrees at
-slow_fast_passives. The tracking stack has 24 mV of headroom at slow_hot.
+slow_fast_passives. The tracking stack has 33 mV of headroom at slow_hot.
+``make startup`` runs the start-up bench at the MOS corners that end at
+1.32 V, cold and hot. There the bias error with the 1 ms ramp is at most
+0.97% (ss, 1.32 V, -40 C), and with the 1 us ramp at most 0.02%, on the
+extracted core.
 
 ``make estimate`` draws 1024 columns at tt from the extracted offset, gain and
 noise runs. Its figures are from the previous version's runs. The 40 offset samples have a mean of -0.296 mV and a sigma of
@@ -437,10 +456,12 @@ violation.
 Curves
 ------
 
-The curves were drawn by ``make datasheet`` on the previous version. It runs the
-loop, noise, start-up and model benches at tt, slow and fast into
-build/datasheet, and then ``doc/plot_datasheet.py`` reads those runs and the
-tracking table build/tracking/tracking.csv.
+``make datasheet`` runs the loop, noise, start-up and model benches at tt,
+slow and fast into build/datasheet, and then ``doc/plot_datasheet.py`` reads
+those runs and the tracking table build/tracking/tracking.csv. The noise and
+start-up curves were drawn from this version's runs of those two benches
+(``doc/plot_datasheet.py --only noise startup``), and the others by ``make
+datasheet`` on the previous version.
 
 .. image:: ds_tracking.png
    :alt: zero and second pole over crossover, and phase margin, with and without tracking
@@ -463,10 +484,10 @@ holds the least margin at every corner.
 .. image:: ds_noise.png
    :alt: parts of the input-referred noise at tt, slow and fast
 
-Parts of the input-referred noise estimate at 85 C (extracted). The sample
-frozen at the end of reset dominates. The correlated part is subtracted
-from the sum, because the two samples are correlated above 1 / (2 pi dt),
-with dt the delay from the fall of rst to the read.
+Parts of the input-referred noise estimate at 85 C (extracted). The part
+frozen at the end of reset dominates. The total sums the parts as
+independent, and the last group adds the Cauchy-Schwarz bound of their
+cross terms, an upper end rather than an estimate.
 
 .. image:: ds_startup.png
    :alt: supply and tail current during a 1 us supply ramp
@@ -507,6 +528,6 @@ Open items
   (skew_sensitivity in signoff/bank.toml), so the residual skew moves the
   dark level by at most 0.03 mV. It stays an open item until the digital
   CDS subtracts each column's reset level.
-- With the output at 0.9 V the replica is off by up to -3.6% at these
+- With the output at 0.9 V the replica is off by up to -3.7% at these
   corners and -8.3% at fast_hot_low, because M7's own drain conductance
   moves the current of M6 and MT2 can't follow it. No row holds this figure.

@@ -7,7 +7,7 @@ the faults R1 to R7, each with its failing case. A second reading of the plan
 added R8 and R9. The first simulations then broke two parts of the plan (R10
 and R11), and the changes made for them were reviewed in the same way, which
 found R12 and R13. Reading the landed netlists before the layout found R14
-and R15. No limit was eased.
+and R15, and later runs found R16 and R17. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -107,8 +107,9 @@ and R15. No limit was eased.
      - The tail is cascoded from vbpc. The beta multiplier's mirrors are
        cascoded the same way, and an amplifier holds their drains equal by
        driving vbp, so the tail's own supply dependence is copied into vbp.
-     - ``startup`` bench at every corner with both ramps (0.87% at fast,
-       1 ms ramp). The regulation amplifier is a feedback loop of its own,
+     - ``startup`` bench at every corner with both ramps (0.41% at fast,
+       1 ms ramp), and ``make startup`` at the corners that end at 1.32 V
+       (R16). The regulation amplifier is a feedback loop of its own,
        so the ``bias_loop`` bench measures its phase margin by Tian's method
        in a copy of the bias with the amplifier's output split from vbp, and
        the own row ``bias_loop_stability`` holds it to 60 degrees.
@@ -137,11 +138,10 @@ and R15. No limit was eased.
        loop's). Taken as gain 1 it would be 17 uV instead of about 89 uV
        (the reviewer's hand check).
      - Low
-     - Already counted by the bench: the reset-state noise is taken between
-       inn and inp, so the untracked part of the inp sample carries its full
-       weight. The model carries it the same way (enkolo/model.py,
-       readout_noise).
-     - ``noise`` bench (noise_reset_uv, noise_reference_uv) at every corner.
+     - Counted by the bench: the frozen part is one .noise run of
+       Gn (v(inp) - v(inn)) + v(out), so the untracked part of the inp
+       sample carries the amplify noise gain Gn (R17).
+     - ``noise`` bench (noise_frozen_uv, noise_gain) at every corner.
    * - R13
      - The replica's charge cancellation depends on rst and rst_b being
        aligned. The reviewer's hand check gave 13.6 mV/ns of skew at the
@@ -175,11 +175,11 @@ and R15. No limit was eased.
      - ``replica`` bench prints I(M6) / I(MT2) against the width ratio with
        the output at 0.3, 0.6 and 0.9 V, and the own row
        ``replica_density`` holds the 0.3 V figure within 3% at every corner
-       (-0.58, +1.93 and -1.54% at tt, slow and fast, extracted core,
+       (-0.66, +1.75 and -1.59% at tt, slow and fast, extracted core,
        ``signoff run signoff/enkolo.toml``). At the crossings the worst is
-       +2.99% (slow_fast_passives, ``make crossings``). With the
+       +2.69% (slow_fast_passives, ``make crossings``). With the
        output at 0.9 V, M7's own drain conductance moves I(M6) by up to
-       -8.2% (fast_hot_low), which the replica can't follow. That figure is
+       -8.3% (fast_hot_low), which the replica can't follow. That figure is
        printed and has no row.
    * - R15
      - The bias carried 3.5 pF of MIM, 200 um2 of MOS gate decoupling vbp
@@ -196,12 +196,24 @@ and R15. No limit was eased.
        (tt, schematic) to 42 mV. That excursion comes from Rz's channel charge as n1
        collapses, and settling holds its rows with it.
      - ``startup`` bench with the 1 us ramp, the own row
-       ``bias_loop_stability`` (79.4 deg or more, extracted), the
+       ``bias_loop_stability`` (74.2 deg or more, extracted), the
        ``settling`` bench's printed vbp, vbpc and vtrack excursions, the
-       ``loop`` bench's reset state (68.9 deg or more at tt, slow and fast and
-       66.8 at the crossings, extracted), and
+       ``loop`` bench's reset state (69.2 deg or more at tt, slow and fast and
+       62.8 at the crossings, extracted), and
        ``make crossings``.
-
+   * - R16
+     - ss, 1.32 V, 85 C, 1 ms ramp: the multiplier's cascodes left
+       saturation at 1.087 V and the tail read 2.9% high.
+     - High
+     - XR1 and XR3 from 98 to 71 um.
+     - Row ``startup_slow_hot_high``, ``make startup``.
+   * - R17
+     - The frozen noise omitted S_rst's charge on Cf and took Gn as 1 + G.
+       An ideal column read 23 against 56 uV.
+     - Medium
+     - Frozen part Gn (v(inp) - v(inn)) + v(out), Gn measured, 100 GHz
+       sweep.
+     - Known-answer test, ``noise`` bench.
 
 The bank of 64 columns
 ----------------------
@@ -210,7 +222,7 @@ The plan for the bank of 64 columns with digital CDS was reviewed in the
 same way, and the review found B1 to B10. B4, B7, B8 and B9 concern the
 analog bank and are dealt with below. B1, B2, B3, B5, B6 and B10 concern the
 conversion, which is not built yet, and stand in signoff/pending until it
-is. Building the bank found B11.
+is. Building the bank found B11, and a test of the product cells B12.
 
 .. list-table::
    :header-rows: 1
@@ -232,8 +244,8 @@ is. Building the bank found B11.
        start-up kicks vbp and vbpc together until vbp nears its level.
        The vbp decoupling of a bank of one was doubled to keep that loop's
        margin (doc/failures.rst).
-     - ``bank_startup``: 0.11, 0.06 and 0.33% at tt, slow and fast.
-       ``bank_bias_loop``: 79.1, 81.7 and 78.3 deg. The own row
+     - ``bank_startup``: 0.13, 0.05 and 0.38% at tt, slow and fast.
+       ``bank_bias_loop``: 81.2, 83.4 and 80.6 deg. The own row
        ``loaded_loop`` of signoff/bank_bias.toml with 48.3 pF on vbp. The
        single column's ``startup`` and ``bias_loop_stability`` rows on the
        redrawn core. All from ``make test`` on this version.
@@ -244,11 +256,10 @@ is. Building the bank found B11.
      - High
      - MT3 widened from 4.5 to 5.2 um at the same 2 um length as Rz1 and
        Rz2. A longer MT3 would have meant longer Rz devices.
-     - The startup bench's stack margin at the slow_hot crossing: 23.8 mV
-       on the extracted core (``signoff sim crossings/enkolo.toml startup
-       --corner slow_hot --at tramp=1u``). The own row ``stack_margin`` of
-       signoff/local_bias.toml, at least 15 mV at every corner at -40 and
-       85 C.
+     - The startup bench's stack margin at the slow_hot crossing: 32.5 mV
+       on the extracted core (``make crossings``). The own row
+       ``stack_margin`` of signoff/local_bias.toml, at least 15 mV at every
+       corner at -40 and 85 C (32.7 mV at slow and 85 C).
    * - B8
      - A gate line referenced to vss at bank_bias would see the centre
        column's vss about 1.9 mV higher, 7% less current for M7's gate
@@ -266,9 +277,10 @@ is. Building the bank found B11.
      - Every bench is timed and the times are summed in doc/bank.rst. The
        bank decks converge currents to 100 pA, which cut the kick at slow
        from 831 to 111 s.
-     - The CPU table of doc/bank.rst: at most 75 CPU minutes for the
-       bank's configuration. The whole of ``.ci/run`` on this version took
-       20 minutes 6 seconds on 8 cores, 111 minutes of user time.
+     - The CPU table of doc/bank.rst: at most 162 CPU minutes for the
+       bank's configuration on the machine of this version's run. The whole
+       of ``.ci/run`` took 39 minutes on its 8 cores, 220 minutes of user
+       time, on a machine about half as fast as the previous one.
    * - B11
      - Found while building: every column's current steps when rst falls,
        and the bank had no decoupling between vdd and vss behind the bond
@@ -279,3 +291,10 @@ is. Building the bank found B11.
      - ``bank_gradient`` prints the dark output's spread over columns 0, 32
        and 63: 1.3, 0.8 and 2.6 mV at tt, slow and fast. ``bank_kick``
        prints the rails' excursion, now about 18 mV at the rst edge.
+   * - B12
+     - bank_column held a 0 V source probing the gate line's current, an
+       ideal element in the product netlist that a drawn bank's LVS would
+       refuse.
+     - Low
+     - The probe is gone. bank_gradient reads XM35's current.
+     - tests/test_netlist.py, ``bank_gradient``.

@@ -375,3 +375,79 @@ parallel with Cf, and the gain fell from 3.989 to 3.962 at tt and from 3.977
 to 3.948 at fast, against 3.94. The contacts now cover 40% of the switch's
 width, the coupling is 0.80 fF, and the gain is 3.973 at tt and 3.960 at
 fast (``signoff sim signoff/enkolo.toml gain``, extracted core and tgate).
+
+The tail ran high on a slow ramp at the top of the supply
+---------------------------------------------------------
+
+With ss devices at 1.32 V and 85 C and worst-case passives, a 1 ms supply
+ramp left the tail current 2.53% above its settled value 5 us after the
+supply crossed 1.08 V (2.90% on the extracted core), against the startup
+row's 2%. The row ran the 1 ms ramp only at tt, slow and fast, and slow
+ends its ramp at 1.08 V, so no run had slow devices at the top of the
+supply range. A DC sweep of vdd gave the same figure (49.76 uA at 1.087 V
+against 48.53 uA at 1.32 V), so it was no start-up transient.
+
+The multiplier's branch drains sat at 0.81 V there, 0.10 V above the OTA's
+tail node. At 1.087 V the branch cascodes XM2 and XM4 had about 95 mV
+across them and left saturation, and their unit sources ran at 0.181 V
+against the tail's 0.195 V, so vbp no longer copied the tail's own supply
+dependence. The drains sit at VGS(XM5) plus the drop of 5 uA across XR1
+and XR2, and that drop rises with temperature.
+
+These were tried, each as a DC sweep of vdd on the schematic column in
+reset (tail current at 1.09 V against 1.32 V, scratch deck):
+
+- XR1 and XR3 shortened from 98 um to 90, 80, 70 and 60 um, with XR6
+  lengthened to keep the shunt between the drains: +1.10, +0.26, -0.14 and
+  -0.35% at ss, 1.32 V, 85 C. From 70 um down every corner and crossing
+  stayed within -0.56%.
+- 71 um with XR6 kept at 100 um or lengthened to 154 um: -0.17 and -0.11%
+  there, and the regulation loop's margin 80.2 and 76.6 deg at slow on the
+  schematic core.
+
+Fix: XR1 and XR3 are 71 um with XR6 kept, drawn as five 14.2 um segments in
+the same resistor array. The drains sit at 0.65 V at tt and 0.73 V at ss
+and 85 C, at most 45 mV above the tail node when hot and up to 130 mV
+below it when cold. The startup bench now reads 0.81% there with the 1 ms
+ramp on the extracted core (``make startup``), and the row
+startup_slow_hot_high in crossings/enkolo.toml keeps the case.
+
+The noise estimate's frozen part was a fifth low
+------------------------------------------------
+
+The noise bench took the part frozen when the switches open as
+(1 + 1/G) v(inp) - v(inn), swept to 10 GHz. Charge conservation on inn
+gives Gn (v(inp) - v(inn)) + v(out) instead, with Gn the amplify noise
+gain. The bench's form left out the reset switch's noise frozen on Cf and
+took Gn as 1 + G, while the OTA's input, the switch and the wiring add
+110 to 190 fF on inn, so Gn is 5.35 to 6.04. The switches' noise on their
+own small capacitances had also not converged at 10 GHz. An ideal column
+with a known kT/C (tests/cases/noise_known.spice) read 23.3 uV against
+55.7 uV.
+
+Fix: the bench measures Gn in amplify with a source in series with the
+OTA's inp, takes the frozen part from one .noise run of the corrected
+combination, and sweeps to 100 GHz with each spectrum's 1/f^2 tail added
+above it. The kit's MIM model has a 55 mOhm series resistor, which makes
+every node's noise white above about 100 GHz, so a longer sweep never
+converges. The ideal column now reads 55.8 uV. The row's figure is the
+parts summed as independent, and the Cauchy-Schwarz bound of the cross
+terms, from the corrected parts, is printed beside it. At fast the frozen
+part rose from 168 to 237 uV and the row's figure from 196 uV without the
+bound to 258 uV (``signoff sim signoff/enkolo.toml noise``, extracted
+core, 85 C).
+
+bank_column held an ideal probe
+-------------------------------
+
+bank_gradient read each column's share of the gate line through a 0 V
+source between vsn and local_bias inside bank_column, which the bank
+netlist placed 64 times. The source changed no figure, but the product
+netlist held an ideal element, and a drawn bank would not have matched it
+in LVS. No check looked for independent sources in the product cells.
+
+Fix: tests/test_netlist.py fails while any file under cells/ holds an
+ideal source, switch, line or code model. The probe is gone, and
+bank_gradient is a command bench (enkolo/bank_gradient.py) that finds
+XM35 in the schematic or extracted local_bias by its nets and probes its
+current in columns 0, 32 and 63.

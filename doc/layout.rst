@@ -104,10 +104,10 @@ Matching
   one resistor array of equal segments.
 
 The long rppd resistors are drawn as straight segments in series (4 x 17.75,
-5 x 19.6 and 5 x 20 um). Each extra segment adds the resistance of two heads,
-so the drawn XR1 to XR4 and XR6 are about 1.1% above the schematic's value
-(XR1 50.5 against 49.9 kOhm in a scratch DC simulation of the drawn
-segments with the typical models). XR5, which sets the
+5 x 14.2 and 5 x 20 um). Each extra segment adds the resistance of two heads,
+so the drawn XR2, XR4 and XR6 are about 1.1% above the schematic's value and
+XR1 and XR3 1.5% (XR1 36.75 against 36.19 kOhm in a scratch DC simulation of
+the drawn segments with the typical models). XR5, which sets the
 current, is one segment. The extracted core carries this shift into every
 bench.
 
