@@ -340,7 +340,7 @@ the figure is summed from .noise in the reset and amplify states, with the
 weighting of the double sample and the ADC's kT/C. The part frozen when the
 switches open is Gn (v(inp) - v(inn)) + v(out) at the output, with the
 amplify noise gain Gn measured by the bench (5.53, 5.35 and 6.04 at tt,
-slow and fast), and it comes from one .noise run swept to 100 GHz. The
+slow and fast, extracted), and it comes from one .noise run swept to 100 GHz. The
 parts are summed as independent. Their Cauchy-Schwarz bound, which would
 need the frozen part and the amplify sample fully correlated at every
 frequency, gives 279, 263 and 316 uV rms.

@@ -108,7 +108,7 @@ and R15, and later runs found R16 and R17. No limit was eased.
        cascoded the same way, and an amplifier holds their drains equal by
        driving vbp, so the tail's own supply dependence is copied into vbp.
      - ``startup`` bench at every corner with both ramps (0.41% at fast,
-       1 ms ramp), and ``make startup`` at the corners that end at 1.32 V
+       1 ms ramp, extracted core), and ``make startup`` at the corners that end at 1.32 V
        (R16). The regulation amplifier is a feedback loop of its own,
        so the ``bias_loop`` bench measures its phase margin by Tian's method
        in a copy of the bias with the amplifier's output split from vbp, and
@@ -203,7 +203,7 @@ and R15, and later runs found R16 and R17. No limit was eased.
        ``make crossings``.
    * - R16
      - ss, 1.32 V, 85 C, 1 ms ramp: the multiplier's cascodes left
-       saturation at 1.087 V and the tail read 2.9% high.
+       saturation at 1.087 V and the tail read 2.9% high (extracted).
      - High
      - XR1 and XR3 from 98 to 71 um.
      - Row ``startup_slow_hot_high``, ``make startup``.

@@ -381,14 +381,16 @@ The tail ran high on a slow ramp at the top of the supply
 
 With ss devices at 1.32 V and 85 C and worst-case passives, a 1 ms supply
 ramp left the tail current 2.53% above its settled value 5 us after the
-supply crossed 1.08 V (2.90% on the extracted core), against the startup
-row's 2%. The row ran the 1 ms ramp only at tt, slow and fast, and slow
-ends its ramp at 1.08 V, so no run had slow devices at the top of the
-supply range. A DC sweep of vdd gave the same figure (49.76 uA at 1.087 V
-against 48.53 uA at 1.32 V), so it was no start-up transient.
+supply crossed 1.08 V on the schematic core and 2.90% on the extracted one
+(``signoff sim crossings/enkolo.toml startup --corner slow_hot_high``),
+against the startup row's 2%. The row ran the 1 ms ramp only at tt, slow
+and fast, and slow ends its ramp at 1.08 V, so no run had slow devices at
+the top of the supply range. A DC sweep of vdd on the schematic column in
+reset (scratch deck) gave the same figure, 49.66 uA at 1.09 V against
+48.53 uA at 1.32 V, so it was no start-up transient.
 
-The multiplier's branch drains sat at 0.81 V there, 0.10 V above the OTA's
-tail node. At 1.087 V the branch cascodes XM2 and XM4 had about 95 mV
+In the same sweep the multiplier's branch drains sat at 0.81 V there,
+0.10 V above the OTA's tail node. At 1.087 V the branch cascodes XM2 and XM4 had about 95 mV
 across them and left saturation, and their unit sources ran at 0.181 V
 against the tail's 0.195 V, so vbp no longer copied the tail's own supply
 dependence. The drains sit at VGS(XM5) plus the drop of 5 uA across XR1
@@ -403,24 +405,25 @@ reset (tail current at 1.09 V against 1.32 V, scratch deck):
   stayed within -0.56%.
 - 71 um with XR6 kept at 100 um or lengthened to 154 um: -0.17 and -0.11%
   there, and the regulation loop's margin 80.2 and 76.6 deg at slow on the
-  schematic core.
+  schematic core (``signoff sim signoff/enkolo.toml bias_loop --schematic``).
 
 Fix: XR1 and XR3 are 71 um with XR6 kept, drawn as five 14.2 um segments in
-the same resistor array. The drains sit at 0.65 V at tt and 0.73 V at ss
-and 85 C, at most 45 mV above the tail node when hot and up to 130 mV
-below it when cold. The startup bench now reads 0.81% there with the 1 ms
+the same resistor array. In the DC sweep at 1.09 V the drains sit at
+0.65 V at tt and 0.73 V at ss and 85 C, at most 45 mV above the tail node
+when hot and up to 130 mV below it when cold. The startup bench now reads 0.81% there with the 1 ms
 ramp on the extracted core (``make startup``), and the row
 startup_slow_hot_high in crossings/enkolo.toml keeps the case.
 
-The noise estimate's frozen part was a fifth low
-------------------------------------------------
+The noise estimate's frozen part was low
+---------------------------------------
 
 The noise bench took the part frozen when the switches open as
 (1 + 1/G) v(inp) - v(inn), swept to 10 GHz. Charge conservation on inn
 gives Gn (v(inp) - v(inn)) + v(out) instead, with Gn the amplify noise
 gain. The bench's form left out the reset switch's noise frozen on Cf and
 took Gn as 1 + G, while the OTA's input, the switch and the wiring add
-110 to 190 fF on inn, so Gn is 5.35 to 6.04. The switches' noise on their
+about 80 to 190 fF on inn, so Gn is 5.35 to 6.04 (extracted core, noise
+bench at tt, slow and fast). The switches' noise on their
 own small capacitances had also not converged at 10 GHz. An ideal column
 with a known kT/C (tests/cases/noise_known.spice) read 23.3 uV against
 55.7 uV.

@@ -18,10 +18,10 @@ used there, because in amplify inn and inp float and .noise shows the gate curre
 of the input devices integrating on them without bound, while in a real readout
 that integration starts at the fall of rst.
 
-Above f_dt the two samples are uncorrelated, apart from the amplifier's own noise,
-which is in both. The parts are summed as independent, which is the row's figure.
-The Cauchy-Schwarz bound of the cross terms, 2 |integral sqrt(S1 S2)|, is printed
-beside it as the upper end.
+Above f_dt the two samples share only the core's own noise, whose values at t1 and
+t2 are uncorrelated there, so the parts are summed as independent, which is the
+row's figure. The Cauchy-Schwarz bound of the cross terms, 2 |integral sqrt(S1 S2)|,
+is printed beside it as an upper end that full correlation would reach.
 
 Each sweep stops where the switches' kT/C has converged, and the integral above its
 last point is taken as a 1/f^2 tail, S(f_last) f_last. A tail over TAIL_LIMIT of

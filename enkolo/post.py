@@ -72,6 +72,10 @@ def noise_parts(folder):
         frequency, vectors = read_table(folder / f"noise_{name}.txt")
         if "onoise_spectrum" not in vectors:
             raise BenchError(f"noise_{name}.txt: onoise_spectrum missing")
+        # the switches' kT/C is in every frozen and held run, so zeros there mean a run
+        # that probed a dead node, whose part would read as silent
+        if name in ("frozen", "held") and not np.any(np.abs(vectors["onoise_spectrum"]) > 0):
+            raise BenchError(f"noise_{name}.txt holds no noise")
         spectra[name] = (frequency, vectors["onoise_spectrum"])
     frequency = spectra["reset"][0]
     for name, (other, _) in spectra.items():
@@ -82,12 +86,13 @@ def noise_parts(folder):
         ratio=values["noise_gain_ratio"], gain=values["column_gain"], delay=values["read_delay_s"],
         temp_c=values["noise_temp_c"], adc_cap=values["adc_cap_f"],
     )
-    return dict(parts, temp_c=values["noise_temp_c"], ratio=values["noise_gain_ratio"])
+    return dict(parts, temp_c=values["noise_temp_c"], ratio=values["noise_gain_ratio"],
+                gain=values["column_gain"])
 
 
 def noise_sum(folder):
     parts = noise_parts(folder)
-    print(f"noise_gain = {parts['ratio'] * read_figures(folder / 'run.log', ['column_gain'])['column_gain']:.4f}")
+    print(f"noise_gain = {parts['ratio'] * parts['gain']:.4f}")
     for name in ("slow", "held", "frozen", "amplify", "adc", "cross", "upper"):
         print(f"noise_{name}_uv = {parts[name] * 1e6:.2f}")
     print(f"noise_tail_pct = {parts['tail'] * 100:.2f}")

@@ -297,12 +297,11 @@ def known_noise(folder):
 def test_ideal_column_reads_the_kt_over_c_of_its_switches(tmp_path):
     # inn follows inp in reset, so the output keeps v(out) when the switches open: kT/Cf
     # from S_rst, and S_cm's noise on Cp through (1 + s R Ctot) / (1 + s R Cf)
-    kt = 1.380649e-23 * 300.15
     resistance, cs, cf, cpar, cp = 1e3, 0.8e-12, 0.2e-12, 0.1e-12, 1e-12
     tau_p, tau_f, tau_total = resistance * cp, resistance * cf, resistance * (cs + cf + cpar)
-    replica = kt * (tau_p * tau_f + tau_total**2) / (cp * tau_f * (tau_p + tau_f))
-    output = kt / cf + replica
-    adc = kt / 0.9e-12
+    replica = KT_300 * (tau_p * tau_f + tau_total**2) / (cp * tau_f * (tau_p + tau_f))
+    output = KT_300 / cf + replica
+    adc = KT_300 / 0.9e-12
     parts = known_noise(tmp_path)
     assert parts["ratio"] == pytest.approx((cs + cf + cpar) / cf / 4, rel=1e-3)
     assert parts["total"] == pytest.approx(math.sqrt((output + adc) / 16), rel=0.01)
@@ -325,6 +324,13 @@ def test_noise_post_fails_without_spectra_or_noise_gain(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["noise"]) == 1
     known_noise(tmp_path)
+    assert post.main(["noise"]) == 0
+    spectrum = tmp_path / "noise_frozen.txt"
+    kept = spectrum.read_text()
+    lines = kept.splitlines()
+    spectrum.write_text("\n".join([lines[0]] + [line.split()[0] + " 0" for line in lines[1:]]) + "\n")
+    assert post.main(["noise"]) == 1
+    spectrum.write_text(kept)
     log.write_text(log.read_text().replace("noise_gain_ratio", "noise_gain_rate"))
     assert post.main(["noise"]) == 1
 

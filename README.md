@@ -137,8 +137,8 @@ the reset and amplify states, with the double sample's weighting and the
 ADC's kT/C (enkolo/noise.py). When the switches open, the charge left on inn
 puts Gn (v(inp) - v(inn)) + v(out) on the output, where Gn is the amplify
 noise gain. The bench measures Gn with a source in series with the OTA's
-inp (5.53, 5.35 and 6.04 at tt, slow and fast) and takes this frozen part
-from one .noise run, so that its parts keep their correlation. The sweeps
+inp (5.53, 5.35 and 6.04 at tt, slow and fast, extracted) and takes this
+frozen part from one .noise run, so that its parts keep their correlation. The sweeps
 end at 100 GHz, where the switches' kT/C has converged, and each spectrum's
 1/f^2 tail above that is added (at most 2.1% of a part), because the kit's
 MIM model makes every node's noise white beyond it. The row's figure sums
