@@ -18,7 +18,7 @@ XM39 gate_low track_sense vss vss sg13_lv_nmos w=2u l=8u ng=2
 XM39C track_gate track_sense gate_low vss sg13_lv_nmos w=16u l=1u ng=4
 XM40 track_gate track_gate vdd vdd sg13_lv_pmos w=16u l=4u ng=8
 XMT1 vtrack track_gate vdd vdd sg13_lv_pmos w=64u l=4u ng=32  ; 4 x XM40
-XMT3 vtrack vtrack mt2 vss sg13_lv_nmos w=5.2u l=2u ; same L as Rz1 and Rz2, about 22 mV of MT1 margin at slow_hot
+XMT3 vtrack vtrack mt2 vss sg13_lv_nmos w=5.2u l=2u ; same L as Rz1 and Rz2, about 33 mV of MT1 margin at slow_hot
 XMT2 mt2_low mt2 vss vss sg13_lv_nmos w=1u l=1u ; quarter of M6
 XMT2C mt2 mt2 mt2_low vss sg13_lv_nmos w=10u l=0.5u ng=2 ; quarter of M6C
 

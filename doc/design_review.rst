@@ -259,7 +259,8 @@ is. Building the bank found B11, and a test of the product cells B12.
      - The startup bench's stack margin at the slow_hot crossing: 32.5 mV
        on the extracted core (``make crossings``). The own row
        ``stack_margin`` of signoff/local_bias.toml, at least 15 mV at every
-       corner at -40 and 85 C (32.7 mV at slow and 85 C).
+       corner at -40 and 85 C (32.7 mV at slow and 85 C, extracted, ``make
+       test``).
    * - B8
      - A gate line referenced to vss at bank_bias would see the centre
        column's vss about 1.9 mV higher, 7% less current for M7's gate
